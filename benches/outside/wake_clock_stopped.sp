@@ -1,0 +1,36 @@
+hulda-dac wake-up with the clock stopped during power-down
+.include design/hulda_top.spice
+.include $ROOT/benches/whole_circuit.inc
+
+* the soc gates the clock two cycles after pd rises and restarts it at release
+vclk clk_free 0 pulse(0 {dvdd} 10n 1n 1n 39.69n 81.38n)
+ven clk_enable 0 pwl(0 {dvdd} 5.19u {dvdd} 5.191u 0 10u 0 10.001u {dvdd})
+xgate clk_src clk_free clk_enable dvdd_logic 0 sg13g2_and2_1
+rclk clk_src clk 50
+.model hulda_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hulda_cosim.vvp" "+wake"]
+
+* full scale, 5 us of power-down, then mid-scale
+vpd pd_src 0 pwl(0 0 5u 0 5.001u {dvdd} 10u {dvdd} 10.001u 0)
+rpd pd_src pd 50
+
+xtop clk pd c1p c1n c2p c2n rst share hold vrefp vrefn vout avdd dvdd 0 hulda_top
+cload vout 0 10p
+rload vout 0 20k
+
+.control
+set num_threads=1
+save v(vout) v(pd) i(vavdd) i(vdvdd)
+tran 0.5n 16u
+
+* last microsecond of power-down
+meas tran iavdd_pd avg i(vavdd) from=9u to=10u
+meas tran idvdd_pd avg i(vdvdd) from=9u to=10u
+let pd_iavdd_na = -iavdd_pd*1e9
+let pd_idvdd_na = -idvdd_pd*1e9
+let pd_current_na = pd_iavdd_na + pd_idvdd_na
+print pd_iavdd_na pd_idvdd_na pd_current_na
+
+linearize v(vout) v(pd)
+wrdata wake_wave.txt v(vout) v(pd)
+.endc
+.end

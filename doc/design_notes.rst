@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs
+of `signoff sim` at the corner named.
+
+Share switch split in two
+-------------------------
+
+The first core built the share switch as two transmission gates in series, so that both capacitor nodes saw
+the same device side. A core-only run of the ratio sequence, with the gates driven straight from the sources,
+read 0.295% at tt with mismatch off. The node between the halves kept the voltage of the previous share, and
+about 50 fF of junction and wire joined whichever capacitor was holding. That is a role-independent change of
+the charge fraction, which the selector can't shape and which weights the most significant bit about 3 LSB
+wrong. The share switch is now one device straight between the nodes, with equal source and drain areas and
+a half-size dummy on each side. The same run then reads 0.000%.
+
+Operating point of the latches
+------------------------------
+
+The ratio deck failed its operating point in 20 of 30 mismatch samples, and buffer_settle in every run, with
+'timestep too small' in the transient operating point. Each level shifter is a latch with two stable states,
+and the solver found neither. Every deck now ramps AVDD and DVDD from 0 V over 100 ns, so the operating point
+is the trivial one with all supplies off and the latches take their power-up state as they would on silicon.
+
+Buffer gain and bandwidth
+-------------------------
+
+The first buffer reached only 3.7 MHz of GBW at tt with its input pair in strong inversion and a 2.9 pF
+Miller capacitor, and its first stage gave 38 to 49 dB because the mirror's output conductance dominated at
+L of 2 to 6 um. The pair was widened and the Miller capacitor cut to 2.05 pF, and the mirror was made 8 um
+long but kept narrow (W/L of 4) so that its pole stays well above the GBW. A wide 6 um mirror had pulled the
+phase margin down to 56 degrees. The nulling resistor was raised to 8.5 kohm.
+
+Start-up detector current
+-------------------------
+
+The first start-up circuit of the bias sensed the reference through an always-on long-channel pull-up, which
+drew about 1 uA. The sense node is now preset through a small MIM capacitor from AVDD and by a PMOS in
+power-down, so no current flows once the reference runs.
+
+Level shifter at ss_cold
+------------------------
+
+With 1.08 V of gate drive at ss and -10 C the thick-oxide input pair carries only about 34 uA/um, and the
+first latch would not flip at ss_cold (it took 23 ns at tt). The input pair was widened to 8 um and the
+cross-coupled pull-ups were made 1 um long.
+
+Level shifter power-up state
+----------------------------
+
+The gate capacitance of the cross-coupled PMOS coupled the more heavily loaded node up with AVDD, so some
+shifters powered up with their switch closed. A 6 fF MIM capacitor from one node to AVDD and another from the
+other node to VSS, with a wider pull-up on the second node, now set out low at power-up. With the input side
+unpowered nothing held the low node of the power-down shifter, and its output inverter drew 3.7 to 37 uA from
+AVDD. Long-channel keepers now hold both nodes.
+
+Non-overlap near its upper bound
+--------------------------------
+
+The gap delays are an rppd resistor into a MIM capacitor, because these spread less over the corners than gate
+delay. With a 38 um resistor the gap reached 3.86 ns at ss_cold against the 4 ns bound, and it was cut to
+33 um.
+
+Hold time of the requests
+-------------------------
+
+hulda_phase stops passing requests when phi1 falls, 0.46 ns after the CLK falling edge at tt and 0.68 ns at
+ss_cold. The logic in d_cosim changes its outputs at the edge itself, and a 1 ns bridge edge with a buf_1
+cell reaches the 50% point about 0.55 ns later, inside that window at ss_cold. The requests now leave the
+logic through sg13g2_dlygate4sd3_1 cells (about 0.4 ns at tt), and the routed logic will need the same hold
+margin at these outputs.
+
+Run time of the whole circuit
+-----------------------------
+
+A 1.5 us slice of the convert deck at tt took 182 s with 13,223 accepted time points. The steps were set by
+the charge tolerance of the many small device charges at every logic edge (chgtol of 1e-14 C). With
+chgtol = 1e-12 C the same slice took 26 s with 1,892 points. The capacitor nodes hold picocoulombs, so their
+relative tolerance still governs the sampled values. The ratio and settling decks keep 1e-14 C in their own
+options, because they resolve microvolts.

@@ -1,0 +1,291 @@
+`timescale 1ns / 1ps
+
+module hulda_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic [11:0] din,
+    output logic        load,
+    output logic        c1p,
+    output logic        c1n,
+    output logic        c2p,
+    output logic        c2n,
+    output logic        rst,
+    output logic        share,
+    output logic        hold
+);
+
+    localparam logic [11:0] MIDSCALE = 12'h800;
+    localparam logic [15:0] LFSR_SEED = 16'hACE1;
+    localparam logic [15:0] LFSR_TAPS = 16'hB400;
+
+    // The limits are the largest selector error (2048, half the gap at
+    // mid-scale) times the l1 norm of the path from that error to each
+    // integral, 2.791 and 5.417 for the rounded loop filter.
+    localparam logic signed [13:0] FIRST_LIMIT = 14'sd5716;
+    localparam logic signed [14:0] SECOND_LIMIT = 15'sd11094;
+
+    // reset synchroniser
+    logic [1:0] reset_pipe;
+    logic       reset;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b11;
+        else reset_pipe <= {reset_pipe[0], 1'b0};
+
+    assign reset = reset_pipe[1];
+
+    // power-down synchroniser
+    // PD sets both stages without the clock, so a power-down during which
+    // CLK stops is still seen once CLK returns.
+    logic [1:0] sleep_pipe;
+    logic       sleep_set;
+    logic       asleep;
+
+    assign sleep_set = pd | reset;
+
+    always_ff @(negedge clk or posedge sleep_set)
+        if (sleep_set) sleep_pipe <= 2'b11;
+        else sleep_pipe <= {sleep_pipe[0], 1'b0};
+
+    assign asleep = sleep_pipe[1];
+
+    // word capture
+    logic [11:0] word;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) word <= MIDSCALE;
+        else if (load) word <= din;
+
+    // candidate sums of the four msb cycles
+    // With t(11) = +1 the sum splits into 256 times the same sum taken on
+    // the four msbs alone, minus (sum of t) times the eight lsbs.
+    logic        [3:0]  frame_count;
+    logic        [2:0]  best_choice;
+    logic        [2:0]  candidate;
+    logic        [3:0]  high;
+    logic signed [5:0]  high_sum;
+    logic signed [12:0] candidate_sum;
+    logic               candidate_negative;
+
+    assign candidate = frame_count[3] & frame_count[2] ? best_choice : frame_count[2:0];
+    assign high = word[11:8];
+
+    always @* begin
+        high_sum = 6'(signed'({1'b0, high[3], 3'b000})) - 6'(high[2:0]);
+        high_sum += candidate[2] ? 6'(signed'({1'b0, high[2], 2'b00})) - 6'(high[1:0])
+                                 : 6'(high[1:0]) - 6'(signed'({1'b0, high[2], 2'b00}));
+        high_sum += candidate[1] ? 6'(signed'({1'b0, high[1], 1'b0})) - 6'(high[0])
+                                 : 6'(high[0]) - 6'(signed'({1'b0, high[1], 1'b0}));
+        high_sum += candidate[0] ? 6'(high[0]) : -6'(high[0]);
+
+        case (candidate[0] + candidate[1] + candidate[2])
+            2'd0: candidate_sum = {high_sum[4:0], 8'h00} + {4'b0000, word[7:0], 1'b0};
+            2'd1: candidate_sum = {high_sum[4:0], 8'h00};
+            2'd2: candidate_sum = {high_sum[4:0], 8'h00} - {4'b0000, word[7:0], 1'b0};
+            default: candidate_sum = {high_sum[4:0], 8'h00} - {3'b000, word[7:0], 2'b00};
+        endcase
+    end
+
+    assign candidate_negative = candidate_sum[12];
+
+    // lsb coefficient magnitudes
+    // For a one bit the magnitude 2^i - m is formed as the inverted mask plus
+    // a carry into the running sum.
+    logic [7:0] lower_bits;
+    logic       lower_one;
+    logic [8:0] lsb_sum;
+
+    assign lower_one = word[{1'b0, frame_count[2:0]}];
+    assign lower_bits = (word[7:0] ^ {8{lower_one}}) & ~(8'hFF << frame_count[2:0]);
+
+    // shared adder
+    logic signed [15:0] accumulator;
+    logic signed [13:0] first_integral;
+    logic signed [14:0] second_integral;
+    logic        [15:0] lfsr;
+    logic        [12:0] target_magnitude;
+    logic               target_negative;
+    logic               best_below;
+    logic               lsb_positive;
+    logic signed [15:0] operand_a;
+    logic signed [15:0] operand_b;
+    logic               subtract;
+    logic signed [15:0] result;
+    logic        [12:0] error;
+
+    assign lsb_positive = ~target_negative ^ best_below;
+
+    always @* begin
+        operand_a = accumulator;
+        operand_b = 16'(candidate_sum);
+        subtract = 1'b0;
+        case (frame_count)
+            4'd0: begin
+                operand_a = 16'(second_integral);
+                operand_b = 16'(second_integral >>> 3);
+                subtract = 1'b1;
+            end
+            4'd1: begin
+                operand_a = accumulator >>> 2;
+                operand_b = 16'(first_integral >>> 1);
+            end
+            4'd2: begin
+                operand_a = 16'(signed'({~lfsr[4], lfsr[3:0]}));
+                operand_b = accumulator;
+                subtract = 1'b1;
+            end
+            4'd3: begin
+                operand_a = 16'sd0;
+                operand_b = accumulator;
+                subtract = accumulator[15];
+            end
+            4'd12: begin
+                operand_a = 16'(first_integral);
+                subtract = candidate_negative ^ target_negative;
+            end
+            4'd13: begin
+                operand_b = 16'(lsb_sum);
+                subtract = ~lsb_positive;
+            end
+            4'd14: begin
+                operand_a = 16'(second_integral);
+                operand_b = accumulator;
+            end
+            default: begin
+                operand_a = 16'(target_magnitude);
+                subtract = ~candidate_negative;
+            end
+        endcase
+    end
+
+    assign result = operand_a + (operand_b ^ {16{subtract}}) + 16'(subtract);
+    assign error = 13'(result[15] ? -result : result);
+
+    // loop saturation
+    logic signed [15:0] first_next;
+    logic signed [14:0] second_next;
+
+    always @* begin
+        if (result > 16'(FIRST_LIMIT)) first_next = 16'(FIRST_LIMIT);
+        else if (result < -16'(FIRST_LIMIT)) first_next = -16'(FIRST_LIMIT);
+        else first_next = result;
+
+        if (result > 16'(SECOND_LIMIT)) second_next = SECOND_LIMIT;
+        else if (result < -16'(SECOND_LIMIT)) second_next = -SECOND_LIMIT;
+        else second_next = 15'(result);
+    end
+
+    // sequencer and selector
+    logic [3:0]  next_count;
+    logic        preset;
+    logic        preset_wrapped;
+    logic        preset_next;
+    logic        frozen;
+    logic        hold_midscale;
+    logic [11:0] word_converted;
+    logic [3:0]  msb_sign;
+    logic        lsb_sign;
+    logic [12:0] best_error;
+    logic        bit_value;
+    logic        bit_sign;
+    logic        charging;
+
+    assign next_count = frame_count + 4'd1;
+    assign preset_next = preset & ~(next_count == 4'd0 & preset_wrapped);
+    assign hold_midscale = frozen & (word == MIDSCALE);
+    assign charging = next_count >= 4'd1 && next_count <= 4'd12;
+    assign bit_value = word_converted[frame_count];
+    assign bit_sign = frame_count[3] ? msb_sign[frame_count[1:0]] : ~(bit_value ^ lsb_sign);
+
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset) begin
+            frame_count <= 4'd13;
+            preset <= 1'b1;
+            preset_wrapped <= 1'b0;
+            frozen <= 1'b1;
+            word_converted <= MIDSCALE;
+            msb_sign <= 4'b1111;
+            lsb_sign <= 1'b0;
+            best_choice <= 3'd0;
+            best_error <= 13'd0;
+            best_below <= 1'b0;
+            lsb_sum <= 9'd0;
+            accumulator <= 16'sd0;
+            target_magnitude <= 13'd0;
+            target_negative <= 1'b0;
+            first_integral <= 14'sd0;
+            second_integral <= 15'sd0;
+            lfsr <= LFSR_SEED;
+            {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
+        end else if (asleep) begin
+            frame_count <= 4'd13;
+            preset <= 1'b1;
+            preset_wrapped <= 1'b0;
+            frozen <= 1'b1;
+            {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
+        end else begin
+            frame_count <= next_count;
+            preset <= preset_next;
+            if (next_count == 4'd0) preset_wrapped <= 1'b1;
+
+            load <= next_count == 4'd0;
+            if (preset_next) begin
+                // mid-scale roles of the last cycle, both capacitors at once
+                c1p <= ~next_count[0];
+                c1n <= 1'b0;
+                c2p <= 1'b0;
+                c2n <= ~next_count[0];
+                rst <= 1'b0;
+                share <= next_count[0];
+                hold <= next_count[0];
+            end else begin
+                c1p <= charging & bit_sign & bit_value;
+                c1n <= charging & bit_sign & ~bit_value;
+                c2p <= charging & ~bit_sign & bit_value;
+                c2n <= charging & ~bit_sign & ~bit_value;
+                rst <= next_count == 4'd0;
+                share <= next_count >= 4'd1 && next_count <= 4'd13;
+                hold <= next_count == 4'd13;
+            end
+
+            // target from the committed loop state
+            if (frame_count <= 4'd2) accumulator <= result;
+            if (frame_count == 4'd3) begin
+                target_magnitude <= 13'(result);
+                target_negative <= accumulator[15];
+            end
+
+            // candidate search, order 4 to 7 then 0 to 3
+            if (frame_count >= 4'd4 && frame_count <= 4'd11) begin
+                if (frame_count == 4'd4 || error < best_error) begin
+                    best_error <= error;
+                    best_choice <= frame_count[2:0];
+                    best_below <= result[15];
+                end
+                lsb_sum <= (frame_count == 4'd4 ? 9'd0 : lsb_sum) + 9'(lower_bits) + 9'(lower_one);
+            end
+
+            // choice for the next frame, after the last bit of this one
+            if (frame_count == 4'd12) begin
+                word_converted <= word;
+                msb_sign <= hold_midscale ? 4'b1111
+                          : {1'b1, best_choice} ^ {4{candidate_negative ^ target_negative}};
+                lsb_sign <= ~hold_midscale & lsb_positive;
+                accumulator <= result;
+            end
+
+            // loop update, committed at once so a power-down never leaves half of it
+            // The wrap flag keeps the first two preset clocks, which have no
+            // word yet, from committing a stale sum.
+            if (frame_count == 4'd13) accumulator <= first_next;
+            if (frame_count == 4'd14 && preset_wrapped && !hold_midscale) begin
+                frozen <= 1'b0;
+                first_integral <= 14'(accumulator);
+                second_integral <= second_next;
+                lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LFSR_TAPS : 16'h0000);
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,6 @@
+RTL_SOURCES := rtl/hulda_ctrl.sv
+
+.PHONY: rtl-bench
+
+rtl-bench:
+	sh tb/run_rtl.sh

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from model.measure import (
+    LSB,
+    MeasurementError,
+    falling_edges,
+    fit_held,
+    held_outputs,
+    read_words,
+    read_wrdata,
+    rising_edges,
+    settle_time,
+)
+from model.settle_post import measured_edges
+from model.wake_post import wake_time
+
+CODES = [4095, 0, 2730, 1365, 3072, 1024, 3583, 512, 3839, 256, 1, 4094, 2049, 2047, 3000, 2048]
+
+
+def held_sequence(codes, gain_error, offset, memory, start=0.5):
+    slope = LSB * (1 + gain_error)
+    static = 0.5 + offset + slope * (np.asarray(codes) - 2048)
+    held, previous = [], []
+    y = start
+    for value in static:
+        previous.append(y)
+        y = (1 - memory) * value + memory * y
+        held.append(y)
+    return np.array(held), np.array(previous)
+
+
+def test_fit_recovers_gain_offset_and_memory():
+    held, previous = held_sequence(CODES, 0.01, 0.002, 1 / 3)
+    result = fit_held(CODES, held, previous)
+    assert result["gain_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert result["hold_memory"] == pytest.approx(1 / 3, abs=1e-9)
+    assert result["held_error_lsb"] < 1e-6
+
+
+def test_fit_signs_follow_the_errors():
+    held, previous = held_sequence(CODES, -0.02, -0.003, 0.25)
+    result = fit_held(CODES, held, previous)
+    assert result["gain_error_pct"] == pytest.approx(-2.0, abs=1e-6)
+    assert result["offset_mv"] == pytest.approx(-3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0, 7), (7, 0)])
+def test_fit_reports_the_larger_error_in_either_order(first, second):
+    held, previous = held_sequence(CODES, 0.0, 0.0, 1 / 3)
+    held = held.copy()
+    held[first] += 3 * LSB
+    held[second] -= 1 * LSB
+    result = fit_held(CODES, held, previous)
+    worst = np.argmax(np.abs(result["residual_lsb"]))
+    assert worst == first
+    assert 2.0 < result["held_error_lsb"] < 3.2
+
+
+def test_fit_needs_enough_words():
+    with pytest.raises(MeasurementError):
+        fit_held([1, 2, 3], [0.1, 0.2, 0.3], [0.0, 0.1, 0.2])
+
+
+def test_edges_are_found_in_their_own_direction():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 2e-9) & (time < 6e-9), 1.0, 0.0)
+    assert rising_edges(time, value, 0.5) == pytest.approx([2.005e-9], abs=1e-11)
+    assert falling_edges(time, value, 0.5) == pytest.approx([6.005e-9], abs=1e-11)
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.567), (0.7, 0.433)])
+def test_settle_time_of_an_rc_step(before, after):
+    tau = 50e-9
+    time = np.linspace(0, 1.3e-6, 260001)
+    value = after + (before - after) * np.exp(-time / tau)
+    settle = settle_time(time, value, 0.0, time[-1], after, 50e-6)
+    expected = tau * np.log(abs(after - before) / 50e-6)
+    assert settle == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.linspace(0.3, 0.7, 1001)
+    with pytest.raises(MeasurementError):
+        settle_time(time, value, 0.0, time[-1], 0.2, 50e-6)
+
+
+@pytest.mark.parametrize("delay, expected", [(0.0, [0.4, 0.6]), (0.9e-6, [0.6, 0.45])])
+def test_held_outputs_read_before_the_next_hold_edge(delay, expected):
+    time = np.linspace(0, 5e-6, 50001)
+    hold = np.zeros_like(time)
+    for edge in [0.6e-6, 1.0e-6, 2.0e-6, 3.0e-6, 4.0e-6]:
+        hold[(time >= edge) & (time < edge + 80e-9)] = 3.3
+    vout = np.select([time < 1e-6, time < 2e-6, time < 3e-6, time < 4e-6], [0.3, 0.4, 0.6, 0.45], 0.5)
+    words = [(0.5e-6, 100), (1.5e-6, 200), (2.5e-6, 300)]
+    if delay == 0.0:
+        hold[(time >= 0.6e-6) & (time < 0.7e-6)] = 0.0
+    held = held_outputs(time, vout, hold, words, 1.65, delay)
+    assert [code for code, _ in held] == [100, 200]
+    assert [value for _, value in held] == pytest.approx(expected)
+
+
+def test_measured_edges_are_the_lone_ones():
+    edges = np.array([1.0, 1.13, 1.26, 1.39, 3.0, 3.13, 3.26, 5.0]) * 1e-6
+    chosen = measured_edges(edges, 7e-6)
+    assert chosen == pytest.approx([1.39e-6, 3.26e-6, 5.0e-6])
+
+
+def test_wake_time_from_release():
+    time = np.linspace(0, 20e-6, 200001)
+    pd = np.where((time > 7e-6) & (time < 12e-6), 1.2, 0.0)
+    vout = np.where(time < 12e-6, 0.0, 0.5 - 0.5 * np.exp(-(time - 12e-6) / 0.5e-6))
+    wake, final = wake_time(time, vout, pd)
+    assert final == pytest.approx(0.5, abs=1e-6)
+    assert wake == pytest.approx(0.5e-6 * np.log(0.5 / 100e-6), rel=2e-3)
+
+
+def test_wake_time_needs_one_release():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasurementError):
+        wake_time(time, np.zeros_like(time), np.zeros_like(time))
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 3.3\n1e-9 not-a-number 1e-9 3.3\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(garbled, 2)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1\n1e-9 0.2\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(short, 2)
+    words = tmp_path / "words.log"
+    words.write_text("100.0 4095\n200.0\n")
+    with pytest.raises(MeasurementError):
+        read_words(words)
+    words.write_text("100.0 5000\n")
+    with pytest.raises(MeasurementError):
+        read_words(words)
