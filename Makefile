@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim sim test check pending clean
+.PHONY: all cosim sim test check pending outside clean
 
 all: cosim
 
@@ -30,6 +30,13 @@ check: cosim test
 	done; \
 	$(MAKE) -s pending; \
 	exit $$status
+
+OUTSIDE := benches/outside/outside.toml
+
+outside: cosim
+	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70
+	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) avdd_first --corner $$corner || exit 1; done
+	signoff sim $(OUTSIDE) wake_clock_stopped --corner tt
 
 clean:
 	rm -rf build

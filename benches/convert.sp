@@ -22,11 +22,11 @@ meas tran avdd_volts find v(avdd) at=1u
 meas tran dvdd_volts find v(dvdd) at=1u
 let half = avdd_volts/2
 
-* power over twelve whole frames
-meas tran t_from when v(xtop.g_hd)=$&half rise=3
-meas tran t_to when v(xtop.g_hd)=$&half rise=15
-meas tran iavdd_avg avg i(vavdd) from=t_from to=t_to
-meas tran idvdd_avg avg i(vdvdd) from=t_from to=t_to
+* power over twelve whole frames, after the preset
+meas tran t_from when v(xtop.g_hd)=$&half rise=1 td=2.5u
+meas tran t_to when v(xtop.g_hd)=$&half rise=13 td=2.5u
+meas tran iavdd_avg avg i(vavdd) from=$&t_from to=$&t_to
+meas tran idvdd_avg avg i(vdvdd) from=$&t_from to=$&t_to
 let avdd_power_uw = -iavdd_avg*avdd_volts*1e6
 let dvdd_power_uw = -idvdd_avg*dvdd_volts*1e6
 let active_power_uw = avdd_power_uw + dvdd_power_uw
