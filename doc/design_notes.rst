@@ -62,6 +62,13 @@ The gap delays are an rppd resistor into a MIM capacitor, because these spread l
 delay. With a 38 um resistor the gap reached 3.86 ns at ss_cold against the 4 ns bound, and it was cut to
 33 um.
 
+Wake bench held full scale after the release
+--------------------------------------------
+
+The first wake run with the clock stopped read 5.56 us. The word source of the testbench changed its word
+only at a capture, so the first word taken after the release was still 4095, and the output went to 0.62 V
+before mid-scale. The word source now switches to mid-scale as soon as PD rises.
+
 Hold time of the requests
 -------------------------
 
@@ -74,8 +81,36 @@ margin at these outputs.
 Run time of the whole circuit
 -----------------------------
 
-A 1.5 us slice of the convert deck at tt took 182 s with 13,223 accepted time points. The steps were set by
-the charge tolerance of the many small device charges at every logic edge (chgtol of 1e-14 C). With
-chgtol = 1e-12 C the same slice took 26 s with 1,892 points. The capacitor nodes hold picocoulombs, so their
-relative tolerance still governs the sampled values. The ratio and settling decks keep 1e-14 C in their own
-options, because they resolve microvolts.
+The whole circuit takes about 150 s of CPU for every microsecond simulated at tt, so the convert deck
+(25.2 us) runs for over an hour, against the 10 minutes that the plan expected. A 1.5 us slice at tt with gear
+integration and reltol = 1e-4 took 182 s with 13,223 accepted time points, almost all of them in the few
+nanoseconds after each CLK edge, where the phase generator, the shifters and the logic's output cells switch
+in turn. Device evaluation takes 90% of the time. These settings were tried on the same slice or on 6 us of
+the convert deck, which ends on three frame hold edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - gear, reltol 1e-4 (kept)
+     - 182 s for 1.5 us, 1,107 s for 6 us
+   * - gear, reltol 1e-4, abstol 1e-10
+     - 175 s for 1.5 us, no gain
+   * - gear, reltol 1e-4, chgtol 1e-13 or 1e-12
+     - stopped with 'timestep too small' before 1 us
+   * - gear, reltol 3e-4
+     - 139 s for 2 us against 228 s, not run further
+   * - gear, reltol 1e-3
+     - stopped with 'timestep too small' at 1.9 us, also with hysteresis on the logic's inputs
+   * - trap, reltol 1e-3
+     - stopped with 'timestep too small' at 4.7 us
+   * - trap, reltol 3e-4
+     - 694 s for 6 us, held outputs within 3 uV of the kept setting
+   * - trap, reltol 1e-4, trtol 10 or 30
+     - 138 to 144 s for 2 us, little gain
+   * - MIM units as plain capacitors, or rppd as plain resistors
+     - same number of time points
+
+The kept setting is the only one that ran every whole-circuit deck to its end, so the whole-circuit runs
+stay long and CI misses its 30-minute aim. The run limit of the convert and wake benches is 110 minutes.

@@ -1,8 +1,6 @@
 """Held-output error, offset and gain of the convert bench."""
 
-import sys
-
-from model.measure import MeasurementError, fit_held, held_outputs, read_words, read_wrdata, run_dir
+from model.measure import MeasurementError, fit_held, held_outputs, read_words, read_wrdata, run_dir, run_post
 
 FIT_WORDS = 16
 
@@ -29,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"convert_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "convert_post")

@@ -1,6 +1,7 @@
 """Measurements on whole-circuit and block waveforms."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,15 @@ LSB = (VREFP - VREFN) / CODES
 
 class MeasurementError(RuntimeError):
     pass
+
+
+def run_post(main, name):
+    """Run a post script's main, turning a measurement error into a message and exit status 1."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def run_dir():

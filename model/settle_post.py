@@ -1,10 +1,8 @@
 """Settling of the buffer after the two largest hold steps."""
 
-import sys
-
 import numpy as np
 
-from model.measure import MeasurementError, read_wrdata, rising_edges, run_dir, settle_time, value_at
+from model.measure import MeasurementError, read_wrdata, rising_edges, run_dir, run_post, settle_time, value_at
 
 TOLERANCE = 50e-6
 FRAME = 16 / 12.288e6
@@ -33,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "settle_post")

@@ -1,10 +1,8 @@
 """Wake-up time from the power-down release to a settled mid-scale output."""
 
-import sys
-
 import numpy as np
 
-from model.measure import MeasurementError, falling_edges, read_wrdata, run_dir, settle_time
+from model.measure import MeasurementError, falling_edges, read_wrdata, run_dir, run_post, settle_time
 
 TOLERANCE = 100e-6
 FINAL_WINDOW = 0.5e-6
@@ -30,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "wake_post")

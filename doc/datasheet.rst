@@ -1,0 +1,159 @@
+hulda-dac datasheet
+===================
+
+hulda-dac is a 12-bit serial two-capacitor DAC for audio in hearing-aid and earbud SoCs on IHP SG13G2. It
+converts one word in 16 cycles of a 12.288 MHz clock, so it delivers 768 kS/s, and it holds each result on a
+capacitor that a unity-gain buffer copies to the output.
+
+Operation
+---------
+
+C1 and C2 are reset to VREFN. In each of twelve bit cycles, least significant bit first, one capacitor is
+charged to VREFP or VREFN in phi1 and shares its charge with the other in phi2. After the twelfth share the
+hold switches join both capacitors to CH for a whole clock, and the buffer drives VOUT from CH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - phi1 (CLK high)
+     - phi2 (CLK low)
+   * - 0
+     - reset C1 and C2 to VREFN
+     - idle
+   * - 1 to 12
+     - charge the selected capacitor to the reference of bit k-1
+     - share C1 and C2
+   * - 13
+     - hold, with share closed
+     - hold, with share closed
+   * - 14, 15
+     - idle
+     - idle
+
+Because CH keeps part of the previous sample, the held value is y(n) = (1 - a) v(n) + a y(n-1) with
+a = CH / (C1 + C2 + CH), about 1/3. This is a linear first-order low-pass with 0.1 dB of droop at 20 kHz.
+
+The logic changes its requests at the CLK falling edge. The phase generator passes charge and reset requests
+during phi1 and captures share and hold requests during phi1 for use in phi2, so a request never changes while
+a switch that it steers is closed. The requests must stay unchanged for 0.7 ns after the CLK falling edge at
+ss_cold, which the testbenches meet with a kit delay cell on each request.
+
+Mismatch shaping
+----------------
+
+The sign selector in the logic chooses, for every bit cycle, whether C1 or C2 is charged. The error that the
+C1/C2 ratio error adds to a conversion is proportional to the sum over the bits of t b(k) 2^(k-13), where
+b(k) is the bit minus the ideal node voltage before the share and t is +1 when C1 is charged. A second-order
+loop filter with a small pseudo-random dither steers this sum toward a shaped target, so the ratio error leaves
+the audio band with a noise transfer function (1 - z^-1)^2 / (1 - 1.28125 z^-1 + 0.5 z^-2). Its peak gain is
+below 1.5, and the loop states saturate at the bound that this gain implies. The four most significant cycles
+pick the closest of their 16 candidates, and the eight lower cycles follow the sign of the remaining
+difference. From reset or wake-up until the first word that is not exactly mid-scale, the choice is fixed and
+the loop is frozen, so a settling mid-scale output does not toggle.
+
+The selector works a word out in the frame after the one in which it was loaded, so a word reaches VOUT at
+the hold edge of the second frame after its capture.
+
+Power-down and wake-up
+----------------------
+
+PD reaches the analog blocks through its own level shifter, without the clock. It opens every switch, clamps
+the bias reference, turns the buffer off and cuts the phase generator and the shifters' input stages from
+DVDD through a thick-oxide header. CH keeps the last value while the switches are open. The level shifters
+power up with their switches open and power-down asserted while DVDD is absent.
+
+PD sets both synchroniser flip-flops of the logic at once, so a power-down during which CLK stops is never
+missed. After the release the logic runs nine preset cycles of two clocks, each charging C1 to VREFP and C2 to
+VREFN and sharing them with CH, which brings CH to mid-scale before the first conversion. A reset release
+runs the same preset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - AVDD
+     - supply
+     - 3.3 V ±10%
+     - switches, level-shifter outputs, buffer, bias
+   * - DVDD
+     - supply
+     - 1.2 V ±10%
+     - logic, phase generator, level-shifter inputs
+   * - VSS
+     - ground
+     - 0 V
+     - one ground for both domains
+   * - VREFP, VREFN
+     - input
+     - 0.7 V, 0.3 V
+     - references
+   * - CLK
+     - input
+     - DVDD
+     - 12.288 MHz, 50% duty
+   * - RST_N
+     - input
+     - DVDD
+     - asynchronous reset of the logic, released synchronously
+   * - PD
+     - input
+     - DVDD
+     - power-down request, asynchronous
+   * - DIN[11:0]
+     - input
+     - DVDD
+     - offset binary, taken at the CLK rising edge while LOAD is high
+   * - LOAD
+     - output
+     - DVDD
+     - high from the falling edge in clock 15 to the falling edge in clock 0
+   * - VOUT
+     - output
+     - 0.3 to 0.7 V
+     - held output, for 10 pF in parallel with 20 kohm
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Supply
+     - Content
+   * - hulda_core
+     - AVDD
+     - C1, C2 and CH of eight 2 pF cap_cmim units each. Charge, share, reset and hold switches are
+       thick-oxide transmission gates of 32 um NMOS and 8 um PMOS with half-size dummies, one reset and one
+       hold switch on each node. The charge path is 129 ohm with the 50 ohm source at ss, 2.97 V, 70 C.
+   * - hulda_ls
+     - DVDD, AVDD
+     - latching level shifter with both output polarities, eight in all. It draws no static current, keeps
+       its state with its input side unpowered and powers up with out low.
+   * - hulda_phase
+     - DVDD
+     - non-overlapping phases with rppd and MIM gap delays, request gating and capture, clock gate, and an
+       80 um thick-oxide PMOS header on the switched supply.
+   * - hulda_bias
+     - AVDD
+     - beta multiplier with a 36 kohm rppd resistor, 5 uA out, start-up circuit with no current once started,
+       and a power-down clamp.
+   * - hulda_buf
+     - AVDD
+     - PMOS-input two-stage Miller amplifier in unity gain, 20 uA tail, 110 uA class-A output branch,
+       2.05 pF Miller capacitor with an 8.5 kohm nulling resistor.
+   * - hulda_ctrl
+     - DVDD
+     - SystemVerilog sequencer, word register, sign selector and power-down sequencing.
+
+Characteristics
+---------------
+
+RESULTS_TABLE
