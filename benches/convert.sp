@@ -17,7 +17,7 @@ rload vout 0 20k
 .control
 set num_threads=1
 save v(vout) v(xtop.g_hd) v(load) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
-tran 0.5n 25.2u
+tran 0.5n 25.5u
 meas tran avdd_volts find v(avdd) at=1u
 meas tran dvdd_volts find v(dvdd) at=1u
 let half = avdd_volts/2

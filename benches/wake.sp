@@ -17,7 +17,7 @@ rload vout 0 20k
 
 .control
 set num_threads=1
-save v(vout) v(pd) i(vavdd) i(vdvdd)
+save v(vout) v(pd) v(xtop.g_hd) i(vavdd) i(vdvdd)
 tran 0.5n 16u
 
 * last microsecond of power-down
@@ -28,7 +28,7 @@ let pd_idvdd_na = -idvdd_pd*1e9
 let pd_current_na = pd_iavdd_na + pd_idvdd_na
 print pd_iavdd_na pd_idvdd_na pd_current_na
 
-linearize v(vout) v(pd)
-wrdata wake_wave.txt v(vout) v(pd)
+linearize v(vout) v(pd) v(xtop.g_hd)
+wrdata wake_wave.txt v(vout) v(pd) v(xtop.g_hd)
 .endc
 .end

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs
-of `signoff sim` at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is from a schematic
+run, and each entry names its deck and corner.
 
 Share switch split in two
 -------------------------
@@ -69,6 +69,25 @@ The first wake run with the clock stopped read 5.56 us. The word source of the t
 only at a capture, so the first word taken after the release was still 4095, and the output went to 0.62 V
 before mid-scale. The word source now switches to mid-scale as soon as PD rises.
 
+Convert run one hold edge short
+-------------------------------
+
+The first whole convert run at tt ended at 25.2 us, 40 ns before the hold edge after which the sixteenth
+fit word is read, so the post script found 16 held words where it needs 17 and gave no figure. The
+selector's extra frame of latency had been counted from an estimated frame start. The deck now runs to
+25.5 us.
+
+Held-output error at tt, open
+-----------------------------
+
+Over the 15 words that the run above gave, the fit leaves 5.7 LSB at tt and 1.5 LSB at ff_hot, both worst
+at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two codes differ only in
+their least significant bit, so the error is not a weight error of the capacitor pair. The output is flat
+to a few microvolts before each hold edge, and the corner dependence points at timing. Two suspects remain:
+a request that reaches the phase generator close to the fall of phi1, which has about 0.45 ns of margin at
+tt, and a sequence-dependent charge error that only certain selector choices expose. A run that saves the
+switch gates of the whole circuit would tell them apart.
+
 Hold time of the requests
 -------------------------
 
@@ -81,8 +100,8 @@ margin at these outputs.
 Run time of the whole circuit
 -----------------------------
 
-The whole circuit takes about 150 s of CPU for every microsecond simulated at tt, so the convert deck
-(25.2 us) runs for over an hour, against the 10 minutes that the plan expected. A 1.5 us slice at tt with gear
+The whole circuit takes 3 to 4 minutes of CPU for every microsecond simulated, so the convert deck runs for
+about 100 minutes at each corner, against the 10 minutes that the plan expected. A 1.5 us slice at tt with gear
 integration and reltol = 1e-4 took 182 s with 13,223 accepted time points, almost all of them in the few
 nanoseconds after each CLK edge, where the phase generator, the shifters and the logic's output cells switch
 in turn. Device evaluation takes 90% of the time. These settings were tried on the same slice or on 6 us of
@@ -112,5 +131,5 @@ the convert deck, which ends on three frame hold edges:
    * - MIM units as plain capacitors, or rppd as plain resistors
      - same number of time points
 
-The kept setting is the only one that ran every whole-circuit deck to its end, so the whole-circuit runs
-stay long and CI misses its 30-minute aim. The run limit of the convert and wake benches is 110 minutes.
+The kept setting ran every whole-circuit deck to its end at all three corners in one make check on a clean
+clone, which took about 100 minutes, so CI misses its 30-minute aim by far. The run limit of the convert and wake benches is 118 minutes.

@@ -21,14 +21,14 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - The output driver keeps at least twice the load current at 0.7 V at ss_cold, with 50 dB or more
        in the first stage. The buffer is budgeted at 450 uW.
-     - buffer_ac at 0.3, 0.5 and 0.7 V, every corner, -10 and 70 C. The DC sweep into the model is not
-       yet run.
+     - buffer_ac at 0.3, 0.5 and 0.7 V, every corner, -10 and 70 C (65.9 degrees at worst, schematic).
+       The DC sweep into the model is not yet run.
    * - R2
      - One mid-scale conversion at power-down entry leaves CH up to 67 mV off after code 4095, because
        the hold keeps a third of the old value. Wake-up then takes six or seven conversions.
      - serious
      - Nine two-clock preset cycles at wake leave 10 uV.
-     - wake, code 4095 before power-down. The run with code 0 is not yet run.
+     - wake, code 4095 before power-down, every corner. The run with code 0 is not yet run.
    * - R3
      - For a mid-scale word only the last cycle has a choice. Toggling it moves the output by 150 to
        300 uV at 0.3% ratio error, so a wake-up never settles to 100 uV.
@@ -42,7 +42,7 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - PD is level-shifted directly and opens every switch, clamps the bias and turns the buffer off
        without the clock. The shifters power up with the switches open and power-down asserted.
-     - wake. The stopped-clock and AVDD-first runs are recorded in the design notes.
+     - wake, and the stopped-clock and AVDD-first runs in Runs outside CI.
    * - R5
      - At code 0 every bit coefficient is zero, the loop runs open and its states grow. After a clip the
        selector can keep one sign for hundreds of samples.
@@ -55,25 +55,28 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - Charge path at most 140 ohm at that point, giving 14 time constants. The model takes the residue
        from a block deck.
-     - charge residue run at ss, 2.97 V, 70 C, recorded in the design notes.
+     - charge residue run at ss, 2.97 V, 70 C, 2.5e-7 against e^-11 (Runs outside CI).
    * - R7
      - About 38 lv gates on DVDD leak 150 to 225 nA at 70 C in power-down against 200 nA for everything.
      - serious
      - An hv PMOS header cuts the phase generator and the shifters' input stages from DVDD in power-down.
-     - wake at ff_hot, pd_current_na with each supply's part printed.
+     - wake at every corner, with each supply's part of pd_current_na printed (8.5 nA at ff_hot,
+       schematic).
    * - R8
      - A single hold and reset switch on one node gives 19 to 32 fF of unequal parasitics, 0.12 to 0.22%
        of 16 pF, against a 0.3% ratio budget.
      - serious
      - One hold and one reset switch on each node, driven together.
-     - ratio with mismatch off gives the systematic part. The extracted core is not drawn yet.
+     - ratio, 30 mismatch samples at tt (0.060% at 3 sigma, schematic). The core is not drawn yet, so the
+       extracted systematic part is not yet run.
    * - R9
      - The benches add to 165 CPU minutes, and nine long whole-circuit runs need two waves on eight
        cores.
      - serious
      - The agreement comes from the convert run itself. Faults aim at short benches. A 2 us slice at
        ss_cold is timed first.
-     - timing slice recorded in the design notes, and per-run times from the sign-off report.
+     - 2 us slice at ss_cold (234 s) and the tolerance trials in the Design notes, section Run time of the
+       whole circuit. The whole-circuit runs take over an hour each.
    * - R10
      - The kT/C line was miscalculated. The exact recursion gives kT (1/C + 1/CH), 5.85 uV at cap bcs.
      - minor
@@ -111,8 +114,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
        takes about 10.1 us.
      - serious
      - PD sets both synchroniser flip-flops asynchronously, and they release through CLK.
-     - rtl (power-down with a stopped clock). The whole-circuit stopped-clock run is recorded in the
-       design notes.
+     - rtl (power-down with a stopped clock), and the whole-circuit stopped-clock run in Runs outside
+       CI.
    * - S4
      - The active-power figure leaves out the logic, which d_cosim runs without current. Blocks at
        760 uW and logic at 80 uW would read 760 uW and pass.

@@ -58,3 +58,22 @@ VREFP delivers up to 100 uA into the unpowered AVDD rail at the start. From 40 u
      - 0.22 V
 
 No switch closes and power-down stays asserted, so nothing flows from VREFP to VREFN.
+
+Timing slice at ss_cold
+-----------------------
+
+Before the full whole-circuit runs, 2 us of the convert deck were run at ss_cold with gear integration and
+reltol = 1e-4, the tolerance that the 50 uV windows of the benches need. It took 234 s while five other
+simulations shared the machine, so a whole convert run of 25.2 us takes over an hour. The design notes keep
+the settings tried to shorten it, under Run time of the whole circuit.
+
+Wake-up with the clock stopped
+------------------------------
+
+benches/outside/wake_clock_stopped.sp is the wake deck with the SoC's clock gated by a kit AND cell two cycles
+after PD rises and restarted at the release, so the logic sees PD only through the asynchronous set of its
+synchroniser.
+
+At tt the logic ran its nine preset cycles after the release and the output reached 100 uV of its final
+held value 1.46 us after it, as in the wake bench with the clock running. The power-down current was 0.26 nA
+(0.11 nA from AVDD, 0.14 nA from DVDD) with the clock stopped. The ss_cold and ff_hot corners were not run.

@@ -28,16 +28,15 @@ def plot_wave(path, columns, title, output, window=None):
     plt.close(figure)
 
 
-def main(spec_folder, doc_folder):
-    spec = Path(spec_folder)
+def main(convert_run, wake_run, doc_folder):
     doc = Path(doc_folder)
-    plot_wave(spec / "convert/tt/convert_wave.txt", 3,
-              "convert at tt, schematic: VOUT over the 18 words", doc / "convert_tt.png")
-    plot_wave(spec / "wake/tt/wake_wave.txt", 2,
+    plot_wave(Path(convert_run) / "convert_wave.txt", 3,
+              "convert at tt, schematic: VOUT over the words", doc / "convert_tt.png")
+    plot_wave(Path(wake_run) / "wake_wave.txt", 3,
               "wake at tt, schematic: 4095, 5 us of power-down, mid-scale", doc / "wake_tt.png")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m model.plots SPEC_FOLDER DOC_FOLDER")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m model.plots CONVERT_RUN_FOLDER WAKE_RUN_FOLDER DOC_FOLDER")
+    main(*sys.argv[1:])

@@ -108,19 +108,43 @@ def test_measured_edges_are_the_lone_ones():
     assert chosen == pytest.approx([1.39e-6, 3.26e-6, 5.0e-6])
 
 
-def test_wake_time_from_release():
-    time = np.linspace(0, 20e-6, 200001)
+def wake_waveform(glitch):
+    time = np.linspace(0, 20e-6, 400001)
     pd = np.where((time > 7e-6) & (time < 12e-6), 1.2, 0.0)
+    hold = np.zeros_like(time)
+    edges = np.arange(12.5e-6, 20e-6, 1.3e-6)
+    for edge in edges:
+        hold[(time >= edge) & (time < edge + 80e-9)] = 3.3
     vout = np.where(time < 12e-6, 0.0, 0.5 - 0.5 * np.exp(-(time - 12e-6) / 0.5e-6))
-    wake, final = wake_time(time, vout, pd)
+    for edge in edges:
+        after = np.clip(time - edge, 0.0, None)
+        vout = vout + np.where(time >= edge, glitch * np.exp(-after / 20e-9), 0.0)
+    return time, vout, pd, hold
+
+
+@pytest.mark.parametrize("glitch", [0.0, 2e-3, -2e-3])
+def test_wake_time_from_release(glitch):
+    time, vout, pd, hold = wake_waveform(glitch)
+    wake, final, transient = wake_time(time, vout, pd, hold)
     assert final == pytest.approx(0.5, abs=1e-6)
     assert wake == pytest.approx(0.5e-6 * np.log(0.5 / 100e-6), rel=2e-3)
+    assert transient == pytest.approx(abs(glitch), abs=1.5e-4)
 
 
-def test_wake_time_needs_one_release():
+def test_wake_time_counts_a_late_step():
+    time, vout, pd, hold = wake_waveform(0.0)
+    vout = vout + np.where(time > 16.4e-6, 300e-6, 0.0)
+    wake, _, _ = wake_time(time, vout, pd, hold)
+    assert wake == pytest.approx(16.4e-6 - 12e-6, abs=2e-8)
+
+
+def test_wake_time_needs_one_release_and_hold_edges():
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(MeasurementError):
-        wake_time(time, np.zeros_like(time), np.zeros_like(time))
+        wake_time(time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time))
+    pd = np.where(time < 10e-6, 1.2, 0.0)
+    with pytest.raises(MeasurementError):
+        wake_time(time, np.zeros_like(time), pd, np.zeros_like(time))
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
