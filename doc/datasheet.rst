@@ -170,15 +170,15 @@ edge that the sixteenth needs. The deck now runs to 25.5 us.
      - Status
    * - held-output error after the fit
      - at most 1 LSB
-     - 5.7 LSB at tt, 1.5 LSB at ff_hot, worst at code 4094
+     - 5.7 LSB at tt, 4.9 LSB at ss_cold, 1.5 LSB at ff_hot, worst at code 4094
      - not met, pending
    * - offset at mid-scale, untrimmed
      - reported
-     - -11.2 mV at tt, -15.3 mV at ff_hot
+     - -11.2 mV at tt, -8.1 mV at ss_cold, -15.3 mV at ff_hot
      - reported
    * - gain error, untrimmed
      - reported
-     - +0.68% at tt, +0.70% at ff_hot
+     - +0.68% at tt, +0.50% at ss_cold, +0.70% at ff_hot
      - reported
    * - active power at tt, 768 kS/s
      - at most 800 uW

@@ -80,10 +80,10 @@ selector's extra frame of latency had been counted from an estimated frame start
 Held-output error at tt, open
 -----------------------------
 
-Over the 15 words that the run above gave, the fit leaves 5.7 LSB at tt and 1.5 LSB at ff_hot, both worst
-at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two codes differ only in
+Over the 15 words that the run above gave, the fit leaves 5.7 LSB at tt, 4.9 LSB at ss_cold and 1.5 LSB at
+ff_hot, each worst at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two codes differ only in
 their least significant bit, so the error is not a weight error of the capacitor pair. The output is flat
-to a few microvolts before each hold edge, and the corner dependence points at timing. Two suspects remain:
+to a few microvolts before each hold edge, and the error changes with the corner. Two suspects remain:
 a request that reaches the phase generator close to the fall of phi1, which has about 0.45 ns of margin at
 tt, and a sequence-dependent charge error that only certain selector choices expose. A run that saves the
 switch gates of the whole circuit would tell them apart.

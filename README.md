@@ -33,9 +33,9 @@ edge that the sixteenth needs. The deck now runs to 25.5 us.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
-| held-output error after the fit | at most 1 LSB | 5.7 LSB at tt, 1.5 LSB at ff_hot, worst at code 4094 | not met, pending |
-| offset at mid-scale, untrimmed | reported | -11.2 mV at tt, -15.3 mV at ff_hot | reported |
-| gain error, untrimmed | reported | +0.68% at tt, +0.70% at ff_hot | reported |
+| held-output error after the fit | at most 1 LSB | 5.7 LSB at tt, 4.9 LSB at ss_cold, 1.5 LSB at ff_hot, worst at code 4094 | not met, pending |
+| offset at mid-scale, untrimmed | reported | -11.2 mV at tt, -8.1 mV at ss_cold, -15.3 mV at ff_hot | reported |
+| gain error, untrimmed | reported | +0.68% at tt, +0.50% at ss_cold, +0.70% at ff_hot | reported |
 | active power at tt, 768 kS/s | at most 800 uW | 564 uW (556 from AVDD, 8 from DVDD), without the logic | met, logic pending |
 | wake-up to 100 uV of the final held output | at most 10 us | 1.46 us at tt (a `signoff sim` of the wake bench) | met at tt |
 | power-down current, both supplies | at most 200 nA | 0.58 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot | met |
