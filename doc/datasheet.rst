@@ -159,7 +159,10 @@ Characteristics
 All figures are schematic, from transistor-level ngspice runs with junction areas and estimated wire loads.
 Unless a row says otherwise they come from one make check (the signoff run of signoff/hulda.toml) on a clean
 clone. The held-output figures there were taken over 15 words, because that run ended 40 ns before the hold
-edge that the sixteenth needs. The deck now runs to 25.5 us.
+edge that the sixteenth needs, so the post script gave no figure and signoff took none from those runs. The
+held-output, offset and gain figures below come from their waveforms through the same fit, over 15 words,
+and the power from their logs. The deck now runs
+to 25.5 us.
 
 .. list-table::
    :header-rows: 1
