@@ -81,12 +81,18 @@ Held-output error at tt, open
 -----------------------------
 
 Over the 15 words that the run above gave, the fit leaves 5.7 LSB at tt, 4.9 LSB at ss_cold and 1.5 LSB at
-ff_hot, each worst at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two codes differ only in
-their least significant bit, so the error is not a weight error of the capacitor pair. The output is flat
-to a few microvolts before each hold edge, and the error changes with the corner. Two suspects remain:
-a request that reaches the phase generator close to the fall of phi1, which has about 0.45 ns of margin at
-tt, and a sequence-dependent charge error that only certain selector choices expose. A run that saves the
-switch gates of the whole circuit would tell them apart.
+ff_hot, each worst at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two
+codes differ only in their least significant bit, so the error is not a weight error of the capacitor pair.
+
+A short convert run at tt with the switch gates and the C1, C2 and CH nodes saved (words 2048, 1, 4094, 4095)
+shows the conversion of 4094 itself to be clean: one charge to VREFN, eleven charges of C1 to VREFP, and both
+nodes at 0.698691 V before the hold. The error comes in the hold. CH starts at 0.354685 V, and the buffer
+slews and overshoots while the hold switches are closed, so VOUT is still 23 mV above CH when they open
+78 ns later. After they open, CH drifts from 0.579774 to 0.578322 V while the buffer settles, because the
+gate capacitance of the 160 um input pair is bootstrapped only once the output has caught up. The part of
+that charge left on CH depends on the size and direction of the step, which the fit can't take out. The fix
+is not made yet. Candidates are a hold that stays closed until the buffer has settled, a faster buffer, or
+a smaller input pair.
 
 Hold time of the requests
 -------------------------
