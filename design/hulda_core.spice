@@ -58,7 +58,7 @@ xpd_sh1 n1 sh n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u p
 xnd_sh2 n2 shb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 xpd_sh2 n2 sh n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 
-* reset switches, one on each node
+* reset switches, one on each node, the charge-switch device so both nodes carry equal parasitics
 xn_rs1 vrefn rs n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
 xp_rs1 vrefn rsb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_rs1 n1 rsb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
@@ -68,7 +68,7 @@ xp_rs2 vrefn rsb n2 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.
 xnd_rs2 n2 rsb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 xpd_rs2 n2 rs n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 
-* hold switches, one on each node
+* hold switches, one on each node, the same device for equal parasitics
 xn_hd1 ch hd n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
 xp_hd1 ch hdb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_hd1 n1 hdb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure is from a schematic
-run, and each entry names its deck and corner.
+run. Where an entry names no bench deck, its figures came from a block deck used while sizing that block,
+which is not kept in the project.
 
 Share switch split in two
 -------------------------
