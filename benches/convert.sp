@@ -1,4 +1,4 @@
-hulda-dac whole circuit converting 18 words
+hulda-dac whole circuit converting nine words
 .include design/hulda_top.spice
 .include $ROOT/benches/whole_circuit.inc
 
@@ -17,14 +17,14 @@ rload vout 0 20k
 .control
 set num_threads=1
 save v(vout) v(xtop.g_hd) v(load) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
-tran 0.5n 25.5u
+tran 0.5n 14.9u
 meas tran avdd_volts find v(avdd) at=1u
 meas tran dvdd_volts find v(dvdd) at=1u
-let half = avdd_volts/2
+let half = dvdd_volts/2
 
-* power over twelve whole frames, after the preset
-meas tran t_from when v(xtop.g_hd)=$&half rise=1 td=2.5u
-meas tran t_to when v(xtop.g_hd)=$&half rise=13 td=2.5u
+* power over eight whole frames, after the preset
+meas tran t_from when v(load)=$&half rise=1 td=2.5u
+meas tran t_to when v(load)=$&half rise=9 td=2.5u
 meas tran iavdd_avg avg i(vavdd) from=$&t_from to=$&t_to
 meas tran idvdd_avg avg i(vdvdd) from=$&t_from to=$&t_to
 let avdd_power_uw = -iavdd_avg*avdd_volts*1e6

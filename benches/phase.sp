@@ -4,9 +4,9 @@
 .include design/hulda_ls.spice
 
 .param tper = {1/12.288e6}
-.param tframe = {8*tper}
+.param tframe = {10*tper}
 .param tlate = 1n
-.param tpd = {17*tper + 20n}
+.param tpd = {21*tper + 20n}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -19,18 +19,18 @@ rclk clk_src clk 50
 vpd pd_src 0 pulse(0 {dvdd} {tpd} 1n 1n 1 2)
 rpd pd_src pd 50
 
-* requests, frame of 8 clocks, set just after the clock falls
-* rst 0 6, c1p 1 7, c2n 2, c1n 3, c2p 4, share 1-4 6, hold 5
+* requests, frame of 10 clocks, set just after the clock falls
+* rst 0 8, c1p 1 9, c2n 2, c1n 3, c2p 4, share 1-4 8, hold 5-7
 vrst0 rst_src rst_mid pulse(0 {dvdd} {0*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vrst1 rst_mid 0 pulse(0 {dvdd} {6*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
+vrst1 rst_mid 0 pulse(0 {dvdd} {8*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
 vc1p0 c1p_src c1p_mid pulse(0 {dvdd} {1*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc1p1 c1p_mid 0 pulse(0 {dvdd} {7*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
+vc1p1 c1p_mid 0 pulse(0 {dvdd} {9*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
 vc2n c2n_src 0 pulse(0 {dvdd} {2*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
 vc1n c1n_src 0 pulse(0 {dvdd} {3*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
 vc2p c2p_src 0 pulse(0 {dvdd} {4*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vhold hold_src 0 pulse(0 {dvdd} {5*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
+vhold hold_src 0 pulse(0 {dvdd} {5*tper + tper/2 + tlate} 1n 1n {3*tper - 1n} {tframe})
 vshare0 share_src share_mid pulse(0 {dvdd} {1*tper + tper/2 + tlate} 1n 1n {4*tper - 1n} {tframe})
-vshare1 share_mid 0 pulse(0 {dvdd} {6*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
+vshare1 share_mid 0 pulse(0 {dvdd} {8*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
 
 rrst rst_src rst_in 50
 rc1p c1p_src c1p_in 50
@@ -89,7 +89,7 @@ run
 let va = v(avdd)[0]
 let half = va/2
 let tper = 1/12.288e6
-let tpd = 17*tper + 20e-9
+let tpd = 21*tper + 20e-9
 let failed = 0
 
 * a switch conducts while out is high or outb is low
@@ -99,16 +99,17 @@ end
 
 let gap_min = 1
 let gap_max = -1
+let hold_min = 2*va
 let frame = 0
 while frame < 2
 
   * phi1 switch opens, share closes in the same clock
-  set clocks = ( 1 2 3 4 6 )
+  set clocks = ( 1 2 3 4 8 )
   set names = ( c1p c2n c1n c2p rst )
   let i = 1
   foreach f $clocks
     set x = $names[$&i]
-    let tfall = (1 + frame*8 + $f)*tper + tper/2
+    let tfall = (1 + frame*10 + $f)*tper + tper/2
     let topen = -1
     let tclose = -1
     meas tran topen when c_$x=$&half fall=1 td=$&tfall
@@ -128,14 +129,14 @@ while frame < 2
   end
 
   * share or hold opens, phi1 switch closes in the next clock
-  set clocks = ( 1 2 3 5 5 6 )
+  set clocks = ( 1 2 3 7 7 8 )
   set openers = ( sh sh sh sh hd sh )
   set names = ( c2n c1n c2p rst rst c1p )
   let i = 1
   foreach f $clocks
     set x = $names[$&i]
     set y = $openers[$&i]
-    let trise = (2 + frame*8 + $f)*tper
+    let trise = (2 + frame*10 + $f)*tper
     let topen = -1
     let tclose = -1
     meas tran topen when c_$y=$&half fall=1 td=$&trise
@@ -154,12 +155,24 @@ while frame < 2
     let i = i + 1
   end
 
+  * hold gate across the two clock edges inside the hold
+  let thold = (6 + frame*10)*tper + 10e-9
+  let tlast = (9 + frame*10)*tper - 1e-9
+  let hold_low = -1
+  meas tran hold_low min c_hd from=$&thold to=$&tlast
+  if hold_low < -0.5
+    let failed = failed + 1
+  end
+  if hold_low < hold_min
+    let hold_min = hold_low
+  end
+
   let frame = frame + 1
 end
 
 * currents
 let tstart = tper
-let tstop = 17*tper
+let tstop = 21*tper
 let tquiet = tpd + 1u
 let tend = tpd + 2u
 let idvdd = 1
@@ -179,12 +192,14 @@ if failed > 0
 else
   let nonoverlap_min_ns = gap_min*1e9
   let nonoverlap_max_ns = gap_max*1e9
+  let hold_gate_min_pct = 100*hold_min/va
   let pd_idvdd_na = -ipd*1e9
   let active_idvdd_ua = -idvdd*1e6
   let active_iavdd_ua = -iavdd*1e6
   let vdd_sw_droop_mv = (v(dvdd)[0] - vsw_min)*1e3
   print nonoverlap_min_ns
   print nonoverlap_max_ns
+  print hold_gate_min_pct
   print pd_idvdd_na
   print active_idvdd_ua
   print active_iavdd_ua

@@ -201,14 +201,21 @@ XNGH12 hold_n1 hold gh1_s0 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.
 XPGH11 hold_n1 hold vdd_sw vdd_sw sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * minimum
 XPGH12 hold_n1 phi1 vdd_sw vdd_sw sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* latched hold and (clock low or request)
+* The request term keeps the hold shut across the clk edges inside a hold of several clocks,
+* where cl falls before phi1 rises.
 * minimum
 XNGH21 gh2_s0 cl vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* minimum
+XNGH23 gh2_s0 hold vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * minimum
 XNGH22 hold_n2 hold_q gh2_s0 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * minimum
 XPGH21 hold_n2 hold_q vdd_sw vdd_sw sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-* minimum
-XPGH22 hold_n2 cl vdd_sw vdd_sw sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* two in series, doubled
+XPGH22 hold_n2 cl gh2_p vdd_sw sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* two in series, doubled
+XPGH23 gh2_p hold vdd_sw vdd_sw sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * minimum
 XNGSH1 gsh_s0 phi2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * minimum

@@ -10,7 +10,7 @@ Operation
 
 C1 and C2 are reset to VREFN. In each of twelve bit cycles, least significant bit first, one capacitor is
 charged to VREFP or VREFN in phi1 and shares its charge with the other in phi2. After the twelfth share the
-hold switches join both capacitors to CH for a whole clock, and the buffer drives VOUT from CH.
+hold switches join both capacitors to CH for three clocks, and the buffer drives VOUT from CH.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,21 @@ hold switches join both capacitors to CH for a whole clock, and the buffer drive
    * - 1 to 12
      - charge the selected capacitor to the reference of bit k-1
      - share C1 and C2
-   * - 13
+   * - 13 to 15
      - hold, with share closed
      - hold, with share closed
-   * - 14, 15
-     - idle
-     - idle
 
 Because CH keeps part of the previous sample, the held value is y(n) = (1 - a) v(n) + a y(n-1) with
 a = CH / (C1 + C2 + CH), about 1/3. This is a linear first-order low-pass with 0.1 dB of droop at 20 kHz.
 
+The buffer settles while CH is still tied to C1 and C2, so the gate charge that its input pair takes from
+the hold node while it slews is returned before CH is isolated. The hold opens at the CLK rising edge that
+starts clock 0, one non-overlap gap before the reset closes.
+
 The logic changes its requests at the CLK falling edge. The phase generator passes charge and reset requests
 during phi1 and captures share and hold requests during phi1 for use in phi2, so a request never changes while
-a switch that it steers is closed. The requests must stay unchanged for 0.7 ns after the CLK falling edge at
+a switch that it steers is closed. Inside the hold the hold gate stays closed across each CLK edge, because it
+is also driven while both the captured request and the next request are asserted. The requests must stay unchanged for 0.7 ns after the CLK falling edge at
 ss_cold, which the testbenches meet with a kit delay cell on each request.
 
 Mismatch shaping

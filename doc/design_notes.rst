@@ -78,22 +78,33 @@ fit word is read, so the post script found 16 held words where it needs 17 and g
 selector's extra frame of latency had been counted from an estimated frame start. The deck now runs to
 25.5 us.
 
-Held-output error at tt, open
------------------------------
+Held-output error at tt
+-----------------------
 
-Over the 15 words that the run above gave, the fit leaves 5.7 LSB at tt, 4.9 LSB at ss_cold and 1.5 LSB at
-ff_hot, each worst at code 4094 after code 1, while code 4095 after mid-scale is within 0.6 LSB. The two
+Over the 15 words of the first whole convert run, the fit left 5.7 LSB at tt, 4.9 LSB at ss_cold and 1.5 LSB
+at ff_hot, each worst at code 4094 after code 1, while code 4095 after mid-scale was within 0.6 LSB. The two
 codes differ only in their least significant bit, so the error is not a weight error of the capacitor pair.
 
 A short convert run at tt with the switch gates and the C1, C2 and CH nodes saved (words 2048, 1, 4094, 4095)
-shows the conversion of 4094 itself to be clean: one charge to VREFN, eleven charges of C1 to VREFP, and both
-nodes at 0.698691 V before the hold. The error comes in the hold. CH starts at 0.354685 V, and the buffer
-slews and overshoots while the hold switches are closed, so VOUT is still 23 mV above CH when they open
-78 ns later. After they open, CH drifts from 0.579774 to 0.578322 V while the buffer settles, because the
+showed the conversion of 4094 itself to be clean: one charge to VREFN, eleven charges of C1 to VREFP, and
+both nodes at 0.698691 V before the hold. The error came in the hold. CH started at 0.354685 V, and the buffer
+slewed and overshot while the hold switches were closed, so VOUT was still 23 mV above CH when they opened
+78 ns later. After they opened, CH drifted from 0.579774 to 0.578322 V while the buffer settled, because the
 gate capacitance of the 160 um input pair is bootstrapped only once the output has caught up. The part of
-that charge left on CH depends on the size and direction of the step, which the fit can't take out. The fix
-is not made yet. Candidates are a hold that stays closed until the buffer has settled, a faster buffer, or
-a smaller input pair.
+that charge left on CH depends on the size and direction of the step, which the fit can't take out.
+
+The hold now lasts clocks 13 to 15, so the buffer settles while CH is still tied to C1 and C2 and the
+kickback charge is returned before CH is isolated. Asserting the requests for three clocks is not enough
+by itself. The phase generator closed the hold gate from the request in phi1 and from the captured request
+while CLK was low, so it opened the gate for one non-overlap gap at every CLK rising edge inside the hold.
+The trial recorded under W1 in the design review saw CH step by about 9 mV each time. The clock-low term now
+also passes while the next request is asserted, and the phase bench checks the gate drive across those
+edges (row hold_closed: 100% of AVDD at tt, against 0% with the old phase generator, both from
+`signoff sim` of the phase bench).
+
+`signoff sim` of the convert bench, with its nine words and eight judged, then gave 0.037 LSB at tt,
+0.047 LSB at ss_cold and 0.037 LSB at ff_hot. Offset and gain error moved little (-11.1 mV and +0.49% at
+tt), because they come from the hold pedestal on CH, which the CH-side dummies are meant to remove.
 
 Hold time of the requests
 -------------------------

@@ -122,3 +122,109 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - The routed logic's power at 12.288 MHz must be added to active_power_uw before it is judged.
      - not built yet (logic flow), listed as pending.
+
+The first transistor cut was then reviewed as a whole circuit, from its netlists, decks, measurement code,
+logic and testbenches and from short block runs at the three corners. The cases W1 to W12 came from that
+reading and N1 to N5 from a second reading of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Code 4094 after code 1: the hold opened 81 ns after it closed, with VOUT still 23 mV above CH, and
+       the gate charge of the input pair then pulled CH by 1.45 mV. The fit left 5.7 LSB at tt.
+     - serious
+     - The hold and share requests stay asserted through clocks 13 to 15, and the phase generator keeps the
+       hold gate closed across the clock edges inside the hold (latched request and the next request).
+     - convert_tt and convert (0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot, schematic,
+       `signoff sim` of the convert bench). Project row hold_closed on the phase bench: 100% of AVDD at tt,
+       0% with the old phase generator.
+   * - W2
+     - One whole-circuit run took about 100 CPU minutes and make check 98.5 of CI's 120 minutes.
+     - serious
+     - The convert deck takes nine words, one lead-in and eight judged, and runs to 14.9 us instead of
+       25.5 us. Trap integration, a shorter wake deck and leaner shifters and phase generator are not made
+       yet.
+     - per-run times from report.json. A `signoff sim` of the convert bench alone took 21.8 to 23.3 CPU
+       minutes a corner, so the 20-minute aim is not met yet.
+   * - W3, N3
+     - At PD release VOUT jumps to 1.59 V and AVDD draws 4 mA. The start-up injector stays on, and the
+       output source floods the load with the driver gate clamped low.
+     - serious
+     - not made yet
+     - not yet run (wake.vout_peak_v), listed as pending.
+   * - W4
+     - The hold switches have dummies on the C1 and C2 side only, which gives about -10 mV of offset,
+       +0.45% of gain and a 10 mV dip at each hold edge.
+     - moderate
+     - not made yet
+     - not yet run (glitch area in convert), listed as pending.
+   * - W5, N5
+     - DVDD lost with AVDD up leaves the shifters latched and 140.7 uA flowing from AVDD.
+     - serious
+     - not made yet (DVDD-presence detector)
+     - not yet run (DVDD-removal run), listed as pending.
+   * - W6
+     - A dead or flat VOUT gave held_error_lsb 0, wake_us 0 and settle_us 0.
+     - serious
+     - The fit fails on held outputs that span less than half the reference span, on a fitted gain more
+       than 5% from the ideal and on a hold memory outside 0.2 to 0.5. Settling fails on a hold step
+       under 0.2 V, and wake-up fails on a final value more than 30 mV from mid-scale.
+     - tests/test_measure.py: flat, dead and wrong-level waveforms for each measurement, all of which
+       must fail.
+   * - W7
+     - While AVDD ramps through 0 to 0.7 V, 99.9 uA flows out of VREFP through the PMOS halves' n-wells.
+     - moderate
+     - not made yet
+     - not yet run (AVDD-first run judged from its start), listed as pending.
+   * - W8
+     - The logic's requests get their hold margin after the CLK falling edge from delay cells in the
+       benches, outside the macro.
+     - serious
+     - not made yet
+     - not yet run, listed as pending.
+   * - W9
+     - The RTL testbench passes a DIN capture one clock late and another seed, and PD steers clocked
+       flip-flops asynchronously.
+     - moderate
+     - not made yet
+     - not yet run (the two mutations as planted faults), listed as pending.
+   * - W10
+     - The output driver keeps 52.9 uA at ss_cold and -10 C, 1.5 times the 35 uA load at 0.7 V.
+     - moderate
+     - not made yet
+     - not yet run (driver current in buffer_ac), listed as pending.
+   * - W11
+     - The buffer gives 8.1 uV rms in band at tt with its input on CH, against 4 uV, mostly 1/f noise of the
+       tail bias coupled onto CH.
+     - serious
+     - not made yet
+     - not yet run (buffer_noise), listed as pending.
+   * - W12
+     - The buffer's static transfer at ff_hot and 70 C bends below 0.4 V, 4.45 uV rss of harmonics on the
+       test sine.
+     - serious
+     - not made yet
+     - not yet run (buffer_dc), listed as pending.
+   * - N1
+     - At ss_cold the buffer can still settle after the presets and move the isolated CH by about 4 mV.
+     - serious
+     - not made yet (a fixed wait before the presets)
+     - not yet run (wake from CH at 0.7 V at every corner), listed as pending.
+   * - N2
+     - In power-down an injector that turns off only on the mirrored current stays on against the clamp,
+       about 1 uA at ff_hot.
+     - serious
+     - not made yet
+     - not yet run, listed as pending.
+   * - N4
+     - At the planned run limits the rows and faults add to about 240 CPU minutes.
+     - moderate
+     - Faults stay aimed at short block decks.
+     - per-run times from report.json, as for W2.

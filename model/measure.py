@@ -11,6 +11,10 @@ VREFN = 0.3
 CODES = 4096
 LSB = (VREFP - VREFN) / CODES
 
+# CH against C1 + C2 + CH is 1/3, and an output this far off is broken rather than untrimmed
+MEMORY_RANGE = (0.2, 0.5)
+GAIN_BOUND = 0.05
+
 
 class MeasurementError(RuntimeError):
     pass
@@ -133,6 +137,8 @@ def fit_held(codes, held, previous):
     previous = np.asarray(previous, dtype=float)
     if len(codes) < 4 or not len(codes) == len(held) == len(previous):
         raise MeasurementError("the fit needs at least four held words")
+    if np.ptp(held) < (VREFP - VREFN) / 2:
+        raise MeasurementError(f"held outputs span {np.ptp(held) * 1e3:.1f} mV, no real step")
     matrix = np.column_stack([codes, np.ones_like(codes), previous])
     solution, *_ = np.linalg.lstsq(matrix, held, rcond=None)
     slope, intercept, memory = solution
@@ -140,6 +146,10 @@ def fit_held(codes, held, previous):
     static_slope = slope / (1 - memory)
     static_intercept = intercept / (1 - memory)
     midscale = static_intercept + static_slope * CODES / 2
+    if not MEMORY_RANGE[0] <= memory <= MEMORY_RANGE[1]:
+        raise MeasurementError(f"fitted hold memory {memory:.3f} outside {MEMORY_RANGE}")
+    if abs(static_slope / LSB - 1) > GAIN_BOUND:
+        raise MeasurementError(f"fitted gain {static_slope / LSB:.3f} of the ideal, not a working output")
     return {
         "held_error_lsb": float(np.max(np.abs(residual)) / LSB),
         "offset_mv": float((midscale - (VREFN + VREFP) / 2) * 1e3),

@@ -8,12 +8,25 @@ TOLERANCE = 50e-6
 FRAME = 16 / 12.288e6
 QUIET = 1.0e-6
 
+# the steps under test are 267 mV
+STEP_MIN = 0.2
+
 
 def measured_edges(edges, end):
     """Hold edges followed by a quiet frame: the steps under test."""
     following = np.append(edges[1:], np.inf)
     chosen = edges[(following - edges > QUIET) & (edges + FRAME <= end)]
     return chosen
+
+
+def hold_step(time, vout, edge):
+    """Output before the hold edge, just before the next one, and the settling time between."""
+    final = value_at(time, vout, edge + FRAME - 2e-9)
+    before = value_at(time, vout, edge - 2e-9)
+    if abs(final - before) < STEP_MIN:
+        raise MeasurementError(f"output moves {abs(final - before) * 1e3:.1f} mV at the hold edge, no real step")
+    settle = settle_time(time, vout, edge, edge + FRAME - 2e-9, final, TOLERANCE)
+    return before, final, settle
 
 
 def main():
@@ -23,9 +36,7 @@ def main():
     if len(chosen) != 2:
         raise MeasurementError(f"{len(chosen)} measured hold steps found, 2 expected")
     for edge in chosen:
-        final = value_at(time, vout, edge + FRAME - 2e-9)
-        before = value_at(time, vout, edge - 2e-9)
-        settle = settle_time(time, vout, edge, edge + FRAME - 2e-9, final, TOLERANCE)
+        before, final, settle = hold_step(time, vout, edge)
         print(f"step {before:.4f} V to {final:.4f} V")
         print(f"settle_us = {settle * 1e6:.4f}")
 

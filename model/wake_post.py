@@ -7,6 +7,10 @@ from model.measure import MeasurementError, falling_edges, read_wrdata, rising_e
 TOLERANCE = 100e-6
 BEFORE_EDGE = 2e-9
 
+# the untrimmed offset stays within this, so a final value beyond it is not a settled mid-scale
+MIDSCALE = 0.5
+OFFSET_ALLOWANCE = 30e-3
+
 
 def wake_time(time, vout, pd, hold):
     """Release to the point after which the output stays within TOLERANCE of its final held value.
@@ -26,6 +30,8 @@ def wake_time(time, vout, pd, hold):
     ends = edges - BEFORE_EDGE
     held = np.interp(ends, time, vout)
     final = held[-1]
+    if abs(final - MIDSCALE) > OFFSET_ALLOWANCE:
+        raise MeasurementError(f"final held output {final:.4f} V is not mid-scale")
     outside = np.abs(held - final) > TOLERANCE
     first = np.nonzero(outside)[0][-1] + 1 if outside.any() else 0
     settle = settle_time(time, vout, starts[first], ends[first], final, TOLERANCE)

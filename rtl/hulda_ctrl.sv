@@ -245,8 +245,8 @@ module hulda_ctrl (
                 c2p <= charging & ~bit_sign & bit_value;
                 c2n <= charging & ~bit_sign & ~bit_value;
                 rst <= next_count == 4'd0;
-                share <= next_count >= 4'd1 && next_count <= 4'd13;
-                hold <= next_count == 4'd13;
+                share <= next_count != 4'd0;
+                hold <= next_count >= 4'd13;
             end
 
             // target from the committed loop state

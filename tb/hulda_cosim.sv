@@ -14,7 +14,7 @@ module hulda_cosim (
   output logic hold
 );
 
-  localparam int Words = 20;
+  localparam int Words = 9;
 
   logic [11:0] table_words [Words];
   wire  [11:0] din;
@@ -24,15 +24,16 @@ module hulda_cosim (
   logic pd_seen;
 
   // word tables of the whole-circuit benches, chosen by plusarg
+  // convert: a lead-in word taken during the preset, then eight judged words that set and clear
+  // every bit and step full scale both ways; 4094 after 1 once left the buffer slewing at the hold
   initial begin
     wake_bench = $test$plusargs("wake");
     pd_seen = 0;
     if (wake_bench) begin
       for (int i = 0; i < Words; i++) table_words[i] = 12'd4095;
     end else begin
-      table_words = '{12'd2048, 12'd4095, 12'd0, 12'd2730, 12'd1365, 12'd3072, 12'd1024, 12'd3583,
-                      12'd512, 12'd3839, 12'd256, 12'd1, 12'd4094, 12'd2049, 12'd2047, 12'd3000,
-                      12'd2048, 12'd2048, 12'd2048, 12'd2048};
+      table_words = '{12'd2048, 12'd1, 12'd4094, 12'd0, 12'd4095, 12'd0, 12'd2730, 12'd1365,
+                      12'd3072};
     end
     index = 0;
     log_file = $fopen("words.log", "w");
@@ -45,12 +46,12 @@ module hulda_cosim (
 
   assign din = pd_seen ? 12'd2048 : table_words[index];
 
-  // next word after each capture edge
+  // every capture is logged, the last word repeats
   always @(posedge clk) begin
-    if (load && index < Words - 1) begin
+    if (load) begin
       $fdisplay(log_file, "%0.3f %0d", $realtime, din);
       $fflush(log_file);
-      index <= index + 1;
+      if (index < Words - 1) index <= index + 1;
     end
   end
 

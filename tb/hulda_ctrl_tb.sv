@@ -220,8 +220,7 @@ module hulda_ctrl_tb;
             converted_bit = converting[index > 0 && index < 13 ? index - 1 : 0];
             case (index)
                 0: expected = 8'b1000_0100;
-                13: expected = 8'b0000_0011;
-                14, 15: expected = 8'b0000_0000;
+                13, 14, 15: expected = 8'b0000_0011;
                 default: expected = 8'b0000_0010;
             endcase
             if (index >= 1 && index <= 12) begin

@@ -12,10 +12,13 @@ from model.measure import (
     rising_edges,
     settle_time,
 )
-from model.settle_post import measured_edges
+from model.settle_post import hold_step, measured_edges
 from model.wake_post import wake_time
 
-CODES = [4095, 0, 2730, 1365, 3072, 1024, 3583, 512, 3839, 256, 1, 4094, 2049, 2047, 3000, 2048]
+CODES = [1, 4094, 0, 4095, 0, 2730, 1365, 3072]
+
+# longer, so that one outlier barely moves the fit
+SIXTEEN_CODES = [4095, 0, 2730, 1365, 3072, 1024, 3583, 512, 3839, 256, 1, 4094, 2049, 2047, 3000, 2048]
 
 
 def held_sequence(codes, gain_error, offset, memory, start=0.5):
@@ -48,14 +51,33 @@ def test_fit_signs_follow_the_errors():
 
 @pytest.mark.parametrize("first, second", [(0, 7), (7, 0)])
 def test_fit_reports_the_larger_error_in_either_order(first, second):
-    held, previous = held_sequence(CODES, 0.0, 0.0, 1 / 3)
+    held, previous = held_sequence(SIXTEEN_CODES, 0.0, 0.0, 1 / 3)
     held = held.copy()
     held[first] += 3 * LSB
     held[second] -= 1 * LSB
-    result = fit_held(CODES, held, previous)
+    result = fit_held(SIXTEEN_CODES, held, previous)
     worst = np.argmax(np.abs(result["residual_lsb"]))
     assert worst == first
     assert 2.0 < result["held_error_lsb"] < 3.2
+
+
+@pytest.mark.parametrize("level", [0.0, 0.5, 0.7])
+def test_fit_fails_on_a_flat_output(level):
+    held = np.full(len(CODES), level)
+    with pytest.raises(MeasurementError):
+        fit_held(CODES, held, held)
+
+
+def test_fit_fails_on_an_output_at_half_the_span():
+    held, previous = held_sequence(CODES, -0.5, 0.0, 1 / 3)
+    with pytest.raises(MeasurementError):
+        fit_held(CODES, held, previous)
+
+
+def test_fit_fails_on_a_memory_far_from_the_hold():
+    held, previous = held_sequence(CODES, 0.0, 0.0, 0.7)
+    with pytest.raises(MeasurementError):
+        fit_held(CODES, held, previous)
 
 
 def test_fit_needs_enough_words():
@@ -102,6 +124,25 @@ def test_held_outputs_read_before_the_next_hold_edge(delay, expected):
     assert [value for _, value in held] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("before, after", [(0.3, 0.567), (0.7, 0.433)])
+def test_hold_step_of_an_rc_step(before, after):
+    tau = 50e-9
+    time = np.linspace(0, 3e-6, 600001)
+    edge = 1e-6
+    value = np.where(time < edge, before, after + (before - after) * np.exp(-(time - edge) / tau))
+    start, final, settle = hold_step(time, value, edge)
+    assert start == pytest.approx(before)
+    assert final == pytest.approx(after, abs=1e-9)
+    assert settle == pytest.approx(tau * np.log(abs(after - before) / 50e-6), rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.5])
+def test_hold_step_fails_on_a_flat_output(level):
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasurementError):
+        hold_step(time, np.full_like(time, level), 1e-6)
+
+
 def test_measured_edges_are_the_lone_ones():
     edges = np.array([1.0, 1.13, 1.26, 1.39, 3.0, 3.13, 3.26, 5.0]) * 1e-6
     chosen = measured_edges(edges, 7e-6)
@@ -136,6 +177,14 @@ def test_wake_time_counts_a_late_step():
     vout = vout + np.where(time > 16.4e-6, 300e-6, 0.0)
     wake, _, _ = wake_time(time, vout, pd, hold)
     assert wake == pytest.approx(16.4e-6 - 12e-6, abs=2e-8)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.7])
+def test_wake_time_fails_away_from_midscale(level):
+    time, vout, pd, hold = wake_waveform(0.0)
+    vout = np.where(time < 12e-6, 0.0, level * (1 - np.exp(-(time - 12e-6) / 0.5e-6)))
+    with pytest.raises(MeasurementError):
+        wake_time(time, vout, pd, hold)
 
 
 def test_wake_time_needs_one_release_and_hold_edges():
