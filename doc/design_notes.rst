@@ -150,4 +150,7 @@ the convert deck, which ends on three frame hold edges:
      - same number of time points
 
 The kept setting ran every whole-circuit deck to its end at all three corners in one make check on a clean
-clone, which took about 100 minutes, so CI misses its 30-minute aim by far. The run limit of the convert and wake benches is 118 minutes.
+clone, which took about 100 minutes, so CI missed its 30-minute aim by far. The convert deck now converts
+nine words instead of eighteen and runs to 14.9 us, which took 21.8 to 23.3 minutes a corner in `signoff sim`.
+Whole runs of that deck with other integration settings are compared in Runs outside CI. The run limit of
+the convert and wake benches is still 118 minutes.

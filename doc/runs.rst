@@ -67,6 +67,48 @@ reltol = 1e-4, the tolerance that the 50 uV windows of the benches need. It took
 simulations shared the machine, so a whole convert run of 25.2 us takes over an hour. The design notes keep
 the settings tried to shorten it, under Run time of the whole circuit.
 
+Integration setting of the whole-circuit decks
+----------------------------------------------
+
+The nine-word convert deck was run whole with `signoff sim` at each corner with the configuration's setting
+(gear, reltol 1e-4) and with four others added to the deck, three to six runs sharing the eight cores. Each
+other setting is compared with gear at 1e-4 on the output read 2 ns before every hold edge of the run, nine
+preset holds and ten conversions, and on the first 2 us alone. A setting is kept only below 10 uV at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run time, tt / ss_cold / ff_hot
+     - Largest difference, whole run
+     - Largest difference, first 2 us
+   * - gear, reltol 1e-4 (kept)
+     - 21.9 / 23.3 / 21.8 min
+     - reference
+     - reference
+   * - gear, reltol 2e-4
+     - 18.5 / 19.5 / 18.1 min
+     - 7.1 / 3.7 / 13.3 uV
+     - 4.5 / 3.5 / 2.4 uV
+   * - trap, reltol 1e-4
+     - 19.6 / 21.3 / 19.7 min
+     - 5.1 / 5.0 / 4.8 uV
+     - 4.2 / 3.1 / 3.0 uV
+   * - trap, reltol 2e-4
+     - stopped with 'timestep too small' at 2.04 us at tt; 15.4 and 14.2 min at the other corners
+     - not compared
+     - not compared
+   * - trap, reltol 3e-4
+     - 12.0 / 12.9 / 11.9 min
+     - 16.5 / 9.9 / 13.4 uV
+     - 2.4 / 4.2 / 2.5 uV
+
+The larger differences all fall on the full-scale steps (4094, 4095 and the zeros after them), so a 2 us
+slice, which holds only the preset, does not show them. Only trap at 1e-4 stays below 10 uV, and it saves
+about a tenth of the time, so the decks keep gear at 1e-4. No setting brings a convert run under 20 CPU
+minutes at every corner.
+
 Wake-up with the clock stopped
 ------------------------------
 

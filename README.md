@@ -7,8 +7,8 @@ targets 78 dB in-band SNDR over 20 kHz and a wake-up from power-down within 10 u
 Two equal 16 pF MIM capacitors take turns in each bit cycle. One is charged to VREFP or VREFN and then shares
 its charge with the other. A sign selector in the logic decides which capacitor is charged, so the ratio error
 of the pair leaves the audio band as second-order shaped noise instead of harmonics (Steensgaard, Moon and
-Temes, "Mismatch-Shaping Serial Digital-to-Analog Converter", section 3.2). After the twelfth share the result
-is passed to a 16 pF hold capacitor and a unity-gain buffer drives the output.
+Temes, "Mismatch-Shaping Serial Digital-to-Analog Converter", section 3.2). After the twelfth share both
+capacitors are joined to a 16 pF hold capacitor for three clocks, and a unity-gain buffer drives the output.
 
 ```
  DIN[11:0] PD RST_N CLK
