@@ -159,12 +159,8 @@ Characteristics
 ---------------
 
 All figures are schematic, from transistor-level ngspice runs with junction areas and estimated wire loads.
-Unless a row says otherwise they come from one make check (the signoff run of signoff/hulda.toml) on a clean
-clone. The held-output figures there were taken over 15 words, because that run ended 40 ns before the hold
-edge that the sixteenth needs, so the post script gave no figure and signoff took none from those runs. The
-held-output, offset and gain figures below come from their waveforms through the same fit, over 15 words,
-and the power from their logs. The deck now runs
-to 25.5 us.
+They come from one `.ci/run` (make check, the signoff run of signoff/hulda.toml) on a clean clone of commit
+0f47901, which ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -173,17 +169,17 @@ to 25.5 us.
      - Limit
      - Result
      - Status
-   * - held-output error after the fit
+   * - held-output error after the fit, eight judged words
      - at most 1 LSB
-     - 5.7 LSB at tt, 4.9 LSB at ss_cold, 1.5 LSB at ff_hot, worst at code 4094
-     - not met, pending
+     - 0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot
+     - met
    * - offset at mid-scale, untrimmed
      - reported
-     - -11.2 mV at tt, -8.1 mV at ss_cold, -15.3 mV at ff_hot
+     - -11.1 mV at tt, -7.9 mV at ss_cold, -15.4 mV at ff_hot
      - reported
    * - gain error, untrimmed
      - reported
-     - +0.68% at tt, +0.50% at ss_cold, +0.70% at ff_hot
+     - +0.49% at tt, +0.38% at ss_cold, +0.63% at ff_hot
      - reported
    * - active power at tt, 768 kS/s
      - at most 800 uW
@@ -191,15 +187,15 @@ to 25.5 us.
      - met, logic pending
    * - wake-up to 100 uV of the final held output
      - at most 10 us
-     - 1.46 us at tt (a signoff sim of the wake bench)
-     - met at tt
+     - 1.46 us at tt, 1.64 us at ss_cold, 1.82 us at ff_hot
+     - met
    * - power-down current, both supplies
      - at most 200 nA
-     - 0.58 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot
+     - 0.59 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot
      - met
    * - buffer phase margin, -10 and 70 C
      - at least 60 degrees
-     - 65.9 degrees at worst (ff_hot, -10 C), GBW 6.2 MHz or more
+     - 65.9 degrees at worst (ff_hot, -10 C)
      - met
    * - buffer settling to 50 uV
      - at most 0.6 us
@@ -211,11 +207,15 @@ to 25.5 us.
      - met
    * - C1/C2 ratio error, 30 mismatch samples at tt
      - within 0.3% at 3 sigma
-     - 0.060% at 3 sigma
+     - -0.057% to +0.060% at 3 sigma
      - met on the schematic core
    * - non-overlap at the switch gates
      - 1.5 to 4 ns
-     - 1.93 to 3.58 ns
+     - 1.93 to 3.55 ns
+     - met
+   * - hold gate drive across the clock edges inside the hold
+     - at least 90% of AVDD
+     - 100% at every corner
      - met
    * - RTL testbench failures, unknown outputs after reset
      - 0, 0
@@ -230,21 +230,19 @@ to 25.5 us.
      - the flow script is not built yet
      - pending
 
-
-The wake-up figure judges the output between hold edges. At every hold edge VOUT moves by up to 10 mV for
-a short time while CH joins C1 and C2, and it settles again within the frame. Read literally, with those
-update transients counted, the same runs give 5.54 to 5.56 us at the three corners. signoff/pending lists what is not met
-or not built, and the Design notes keep what failed on the way.
+The wake-up figure judges the output between hold edges, because VOUT moves for a short time at every hold
+edge while CH joins C1 and C2. signoff/pending lists what is not met or not built, and the Design notes keep
+what failed on the way.
 
 Waveforms
 ---------
 
 .. image:: convert_tt.png
 
-VOUT of the convert bench at tt over its words, from the make check run above (schematic). The first
+VOUT of the convert bench at tt over its nine words, from the make check run above (schematic). The first
 microseconds are the power-up and the preset.
 
 .. image:: wake_tt.png
 
-VOUT of the wake bench at tt, from a signoff sim of that bench (schematic): code 4095, 5 us of power-down with
+VOUT of the wake bench at tt, from the make check run above (schematic): code 4095, 5 us of power-down with
 the output released, then the preset and mid-scale conversions.

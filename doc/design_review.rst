@@ -143,16 +143,18 @@ reading and N1 to N5 from a second reading of the changed plan.
      - The hold and share requests stay asserted through clocks 13 to 15, and the phase generator keeps the
        hold gate closed across the clock edges inside the hold (latched request and the next request).
      - convert_tt and convert (0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot, schematic,
-       `signoff sim` of the convert bench). Project row hold_closed on the phase bench: 100% of AVDD at tt,
-       0% with the old phase generator.
+       make check of commit 0f47901). Project row hold_closed on the phase bench: 100% of AVDD at every
+       corner in that run, 0% with the old phase generator (`signoff sim` at tt).
    * - W2
      - One whole-circuit run took about 100 CPU minutes and make check 98.5 of CI's 120 minutes.
      - serious
      - The convert deck takes nine words, one lead-in and eight judged, and runs to 14.9 us instead of
        25.5 us. Trap integration, a shorter wake deck and leaner shifters and phase generator are not made
        yet.
-     - per-run times from report.json. A `signoff sim` of the convert bench alone took 21.8 to 23.3 CPU
-       minutes a corner, so the 20-minute aim is not met yet.
+     - per-run times of make check of commit 0f47901: 20.8 minutes in all, 128.6 CPU minutes, convert 18.5
+       to 20.7 minutes a corner, wake 14.2 to 15.8. report.json gives only the spec check's 1240 s, so the
+       per-run times are read from the run folders' file times. Convert at ss_cold is still over 20
+       minutes.
    * - W3, N3
      - At PD release VOUT jumps to 1.59 V and AVDD draws 4 mA. The start-up injector stays on, and the
        output source floods the load with the driver gate clamped low.

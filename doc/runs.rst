@@ -119,3 +119,36 @@ synchroniser.
 At tt the logic ran its nine preset cycles after the release and the output reached 100 uV of its final
 held value 1.46 us after it, as in the wake bench with the clock running. The power-down current was 0.26 nA
 (0.11 nA from AVDD, 0.14 nA from DVDD) with the clock stopped. The ss_cold and ff_hot corners were not run.
+
+Run times of make check
+-----------------------
+
+One `.ci/run` on a clean clone of commit 0f47901, with an empty HOME, took 20.8 minutes on eight cores and
+128.6 CPU minutes, and ended SIGNOFF OPEN. report.json gives the spec check as 1240 s and no time for each
+run, so the times below are the spans between each run folder's deck and its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - convert
+     - 19.4 min
+     - 20.7 min
+     - 18.5 min
+   * - wake
+     - 15.1 min
+     - 15.8 min
+     - 14.2 min
+   * - phase
+     - 2.1 min
+     - 2.2 min
+     - 2.1 min
+   * - buffer_settle, each temperature end
+     - 1.4 to 1.5 min
+     - 1.4 to 1.6 min
+     - 1.4 to 1.5 min
+
+The 30 ratio samples took about 21 s each.

@@ -27,34 +27,30 @@ capacitors are joined to a 16 pF hold capacitor for three clocks, and a unity-ga
 ## Results
 
 All figures are schematic, from transistor-level ngspice runs with junction areas and estimated wire loads.
-Unless a row says otherwise they come from one `make check` (the signoff run of signoff/hulda.toml) on a clean
-clone. The held-output figures there were taken over 15 words, because that run ended 40 ns before the hold
-edge that the sixteenth needs, so the post script gave no figure and signoff took none from those runs. The
-held-output, offset and gain figures below come from their waveforms through the same fit, over 15 words,
-and the power from their logs. The deck now runs
-to 25.5 us.
+They come from one `.ci/run` (`make check`, the signoff run of signoff/hulda.toml) on a clean clone of commit
+0f47901, which took 20.8 minutes on eight cores and 128.6 CPU minutes, and ended SIGNOFF OPEN.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|
-| held-output error after the fit | at most 1 LSB | 5.7 LSB at tt, 4.9 LSB at ss_cold, 1.5 LSB at ff_hot, worst at code 4094 | not met, pending |
-| offset at mid-scale, untrimmed | reported | -11.2 mV at tt, -8.1 mV at ss_cold, -15.3 mV at ff_hot | reported |
-| gain error, untrimmed | reported | +0.68% at tt, +0.50% at ss_cold, +0.70% at ff_hot | reported |
+| held-output error after the fit, eight judged words | at most 1 LSB | 0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot | met |
+| offset at mid-scale, untrimmed | reported | -11.1 mV at tt, -7.9 mV at ss_cold, -15.4 mV at ff_hot | reported |
+| gain error, untrimmed | reported | +0.49% at tt, +0.38% at ss_cold, +0.63% at ff_hot | reported |
 | active power at tt, 768 kS/s | at most 800 uW | 564 uW (556 from AVDD, 8 from DVDD), without the logic | met, logic pending |
-| wake-up to 100 uV of the final held output | at most 10 us | 1.46 us at tt (a `signoff sim` of the wake bench) | met at tt |
-| power-down current, both supplies | at most 200 nA | 0.58 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot | met |
-| buffer phase margin, -10 and 70 C | at least 60 degrees | 65.9 degrees at worst (ff_hot, -10 C), GBW 6.2 MHz or more | met |
+| wake-up to 100 uV of the final held output | at most 10 us | 1.46 us at tt, 1.64 us at ss_cold, 1.82 us at ff_hot | met |
+| power-down current, both supplies | at most 200 nA | 0.59 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot | met |
+| buffer phase margin, -10 and 70 C | at least 60 degrees | 65.9 degrees at worst (ff_hot, -10 C) | met |
 | buffer settling to 50 uV | at most 0.6 us | 0.214 us at worst (ss_cold, -10 C) | met |
 | bias current after a ramp and after PD | at least 1 uA | 3.98 uA at worst (ss_cold, -10 C) | met |
-| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | 0.060% at 3 sigma | met on the schematic core |
-| non-overlap at the switch gates | 1.5 to 4 ns | 1.93 to 3.58 ns | met |
+| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | -0.057% to +0.060% at 3 sigma | met on the schematic core |
+| non-overlap at the switch gates | 1.5 to 4 ns | 1.93 to 3.55 ns | met |
+| hold gate drive across the clock edges inside the hold | at least 90% of AVDD | 100% at every corner | met |
 | RTL testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | met |
 | SNDR, kT/C noise, NTF peak, harmonic suppression, agreement | see the specification | the Python model is not built yet | pending |
 | logic flow: routing, setup and hold slack, derate | see the specification | the flow script is not built yet | pending |
 
-The wake-up figure judges the output between hold edges. At every hold edge VOUT moves by up to 10 mV for
-a short time while CH joins C1 and C2, and it settles again within the frame. Read literally, with those
-update transients counted, the same runs give 5.54 to 5.56 us at the three corners. signoff/pending lists what is not met
-or not built, and the Design notes keep what failed on the way.
+The wake-up figure judges the output between hold edges, because VOUT moves for a short time at every hold
+edge while CH joins C1 and C2. signoff/pending lists what is not met or not built, including the cases of the
+design review that are still open, and the Design notes keep what failed on the way.
 
 ## Ports
 
@@ -90,7 +86,8 @@ yet, which `make check` prints.
 
 The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 PDK under
 $PDK_ROOT, Python 3 with numpy, scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
-A whole `make check` takes about 100 minutes on eight cores, because each whole-circuit run takes that long.
+A whole `make check` takes about 21 minutes on eight cores and about 130 CPU minutes. The longest runs are the
+convert bench (18.5 to 20.7 minutes a corner) and the wake bench (14.2 to 15.8 minutes a corner).
 
 ## Layout of the tree
 
