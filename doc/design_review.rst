@@ -148,7 +148,7 @@ reading and N1 to N5 from a second reading of the changed plan.
    * - W2
      - One whole-circuit run took about 100 CPU minutes and make check 98.5 of CI's 120 minutes.
      - serious
-     - The convert deck takes nine words, one lead-in and eight judged, and runs to 14.9 us instead of
+     - The convert deck takes nine words, one warm-up word and eight judged, and runs to 14.9 us instead of
        25.5 us. Trap integration, a shorter wake deck and leaner shifters and phase generator are not made
        yet.
      - per-run times of make check of commit 0f47901: 20.8 minutes in all, 128.6 CPU minutes, convert 18.5

@@ -2,8 +2,8 @@
 
 from model.measure import MeasurementError, fit_held, held_outputs, read_words, read_wrdata, run_dir, run_post
 
-# a lead-in word taken during the preset, then the judged words
-LEAD_IN = 1
+# a warm-up word taken during the preset, then the judged words
+WARMUP = 1
 JUDGED = 8
 
 # the selector works a word out in the frame after its capture, so its hold edge
@@ -16,11 +16,11 @@ def main():
     time, (vout, hold, _load) = read_wrdata(folder / "convert_wave.txt", 3)
     words = read_words(folder / "words.log")
     held = held_outputs(time, vout, hold, words, hold.max() / 2, FRAME)
-    if len(held) < LEAD_IN + JUDGED:
-        raise MeasurementError(f"{len(held)} held words, {LEAD_IN + JUDGED} needed")
-    codes = [code for code, _ in held[LEAD_IN:LEAD_IN + JUDGED]]
-    values = [value for _, value in held[LEAD_IN:LEAD_IN + JUDGED]]
-    previous = [value for _, value in held[LEAD_IN - 1:LEAD_IN + JUDGED - 1]]
+    if len(held) < WARMUP + JUDGED:
+        raise MeasurementError(f"{len(held)} held words, {WARMUP + JUDGED} needed")
+    codes = [code for code, _ in held[WARMUP:WARMUP + JUDGED]]
+    values = [value for _, value in held[WARMUP:WARMUP + JUDGED]]
+    previous = [value for _, value in held[WARMUP - 1:WARMUP + JUDGED - 1]]
     result = fit_held(codes, values, previous)
     for code, value, error in zip(codes, values, result["residual_lsb"]):
         print(f"held code {code:4d}  {value:.6f} V  residual {error:+.3f} LSB")

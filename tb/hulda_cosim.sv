@@ -24,7 +24,7 @@ module hulda_cosim (
   logic pd_seen;
 
   // word tables of the whole-circuit benches, chosen by plusarg
-  // convert: a lead-in word taken during the preset, then eight judged words that set and clear
+  // convert: a warm-up word taken during the preset, then eight judged words that set and clear
   // every bit and step full scale both ways; 4094 after 1 once left the buffer slewing at the hold
   initial begin
     wake_bench = $test$plusargs("wake");
