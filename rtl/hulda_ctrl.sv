@@ -37,7 +37,9 @@ module hulda_ctrl (
 
     // power-down synchroniser
     // PD sets both stages without the clock, so a power-down during which
-    // CLK stops is still seen once CLK returns.
+    // CLK stops is still seen once CLK returns. The clocked logic sees it
+    // only through a third, plain flop, so PD never changes their inputs
+    // between clock edges.
     logic [1:0] sleep_pipe;
     logic       sleep_set;
     logic       asleep;
@@ -48,7 +50,9 @@ module hulda_ctrl (
         if (sleep_set) sleep_pipe <= 2'b11;
         else sleep_pipe <= {sleep_pipe[0], 1'b0};
 
-    assign asleep = sleep_pipe[1];
+    always_ff @(negedge clk or posedge reset)
+        if (reset) asleep <= 1'b1;
+        else asleep <= sleep_pipe[1];
 
     // word capture
     logic [11:0] word;
@@ -176,6 +180,17 @@ module hulda_ctrl (
         else second_next = 15'(result);
     end
 
+    // wake-up wait
+    // After a release the switches stay open for two frames while the bias and
+    // the buffer settle, because the input pair's channel charge moves the
+    // isolated hold node until then. The presets follow.
+    localparam logic [1:0] WAKE_FRAMES = 2'd2;
+
+    logic [1:0] wait_count;
+    logic       waiting;
+
+    assign waiting = wait_count != WAKE_FRAMES;
+
     // sequencer and selector
     logic [3:0]  next_count;
     logic        preset;
@@ -217,13 +232,18 @@ module hulda_ctrl (
             first_integral <= 14'sd0;
             second_integral <= 15'sd0;
             lfsr <= LFSR_SEED;
+            wait_count <= 2'd0;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
         end else if (asleep) begin
             frame_count <= 4'd13;
             preset <= 1'b1;
             preset_wrapped <= 1'b0;
             frozen <= 1'b1;
+            wait_count <= 2'd0;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
+        end else if (waiting) begin
+            frame_count <= next_count;
+            if (next_count == 4'd13) wait_count <= wait_count + 2'd1;
         end else begin
             frame_count <= next_count;
             preset <= preset_next;

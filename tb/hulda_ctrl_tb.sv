@@ -12,7 +12,7 @@ module hulda_ctrl_tb;
     logic        clock_enable = 1'b1;
     logic        rst_n;
     logic        pd = 1'b0;
-    logic [11:0] din = 12'h800;
+    logic [11:0] din = 12'hxxx;
     logic        load, c1p, c1n, c2p, c2n, rst, share, hold;
 
     hulda_ctrl dut (.*);
@@ -40,6 +40,14 @@ module hulda_ctrl_tb;
         value = 2048.0 + 0.71 * 2048.0 * $sin(2.0 * 3.14159265358979 * 101.0 * n / 4096.0);
         return 12'($rtoi(value + 0.5));
     endfunction
+
+    // DIN is valid from the rise of LOAD until just after the capture edge,
+    // and unknown outside that window
+    always @(posedge clk)
+        if (load) begin
+            #(0.3);
+            din <= 12'hxxx;
+        end
 
     always @(posedge load) begin
         case (source)
@@ -87,10 +95,11 @@ module hulda_ctrl_tb;
         return value;
     endfunction
 
-    task automatic resync_reference;
-        first_ref = dut.first_integral;
-        second_ref = dut.second_integral;
-        lfsr_ref = dut.lfsr;
+    // reference state from reset: zero integrals, the dither's specified seed
+    task automatic reset_reference;
+        first_ref = 0;
+        second_ref = 0;
+        lfsr_ref = 16'hACE1;
         frozen_ref = 1'b1;
     endtask
 
@@ -188,11 +197,13 @@ module hulda_ctrl_tb;
                 else if (pins != 8'd0 && (pd || !rst_n))
                     fail("output during reset or power-down");
                 else if (pins != 8'd0) begin
-                    if (wake_clocks > 4) fail($sformatf("preset starts %0d clocks after release", wake_clocks));
+                    // synchroniser and two frames of wake-up wait
+                    if (wake_clocks < 34 || wake_clocks > 37)
+                        fail($sformatf("preset starts %0d clocks after release", wake_clocks));
                     mode = PRESET;
                     index = 0;
                     presets_seen++;
-                    resync_reference();
+                    frozen_ref = 1'b1;
                 end
                 if (!pd && rst_n) wake_clocks++;
             end
@@ -246,13 +257,22 @@ module hulda_ctrl_tb;
         if (load) captured = din;
     end
 
+    // Power-down enters just after a frame's check, where the logic and the
+    // reference hold the same loop state. Elsewhere in a frame the logic has
+    // already taken the next word into its loop, which the reference can't see.
+    task automatic wait_after_check;
+        do begin
+            @(posedge clk);
+            #(HALF_PERIOD / 3.0);
+        end while (!(mode == FRAME && index == 12));
+    endtask
+
     task automatic sleep_for(input int clocks);
-        @(negedge clk);
-        #(HALF_PERIOD / 3.0);
+        wait_after_check();
         pd = 1'b1;
         mode = QUIET;
         expect_quiet = 1'b1;
-        quiet_grace = 2;
+        quiet_grace = 3;
         repeat (clocks) @(posedge clk);
         wake_clocks = 0;
         #(HALF_PERIOD / 2.0);
@@ -282,8 +302,9 @@ module hulda_ctrl_tb;
         #(HALF_PERIOD / 2.0);
         rst_n = 1'b1;
         in_reset = 1'b0;
+        reset_reference();
         source = MIDSCALE;
-        run_frames(4);
+        run_frames(6);
         if (presets_seen != 1) fail("no preset after reset");
         source = RANDOM;
         run_frames(200);
@@ -294,7 +315,7 @@ module hulda_ctrl_tb;
         frames_before = frames_seen;
         sleep_for(40);
         source = MIDSCALE;
-        run_frames(3);
+        run_frames(5);
         if (presets_seen != presets_before + 1) fail("no preset after power-down");
         if (frames_seen <= frames_before) fail("no frame after the preset");
         source = RANDOM;
@@ -302,12 +323,11 @@ module hulda_ctrl_tb;
 
         // power-down with CLK stopped
         presets_before = presets_seen;
-        @(negedge clk);
-        #(HALF_PERIOD / 3.0);
+        wait_after_check();
         pd = 1'b1;
         mode = QUIET;
         expect_quiet = 1'b1;
-        quiet_grace = 2;
+        quiet_grace = 3;
         repeat (2) @(posedge clk);
         #(HALF_PERIOD / 2.0);
         clock_enable = 1'b0;
@@ -316,7 +336,7 @@ module hulda_ctrl_tb;
         #(500.0);
         wake_clocks = 0;
         clock_enable = 1'b1;
-        run_frames(3);
+        run_frames(5);
         if (presets_seen != presets_before + 1) fail("no preset after power-down with CLK stopped");
         run_frames(20);
 
