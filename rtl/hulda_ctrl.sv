@@ -41,17 +41,15 @@ module hulda_ctrl (
     // only through a third, plain flop, so PD never changes their inputs
     // between clock edges.
     logic [1:0] sleep_pipe;
-    logic       sleep_set;
     logic       asleep;
 
-    assign sleep_set = pd | reset;
-
-    always_ff @(negedge clk or posedge sleep_set)
-        if (sleep_set) sleep_pipe <= 2'b11;
+    always_ff @(negedge clk or posedge pd)
+        if (pd) sleep_pipe <= 2'b11;
+        else if (reset) sleep_pipe <= 2'b00;
         else sleep_pipe <= {sleep_pipe[0], 1'b0};
 
     always_ff @(negedge clk or posedge reset)
-        if (reset) asleep <= 1'b1;
+        if (reset) asleep <= 1'b0;
         else asleep <= sleep_pipe[1];
 
     // word capture
@@ -181,10 +179,11 @@ module hulda_ctrl (
     end
 
     // wake-up wait
-    // After a release the switches stay open for two frames while the bias and
-    // the buffer settle, because the input pair's channel charge moves the
-    // isolated hold node until then. The presets follow.
-    localparam logic [1:0] WAKE_FRAMES = 2'd2;
+    // After a power-down release the switches stay open for one frame while
+    // the bias and the buffer settle, because the input pair's channel charge
+    // moves the isolated hold node until then. The presets follow. A reset
+    // starts the presets at once.
+    localparam logic [1:0] WAKE_FRAMES = 2'd1;
 
     logic [1:0] wait_count;
     logic       waiting;
@@ -232,7 +231,7 @@ module hulda_ctrl (
             first_integral <= 14'sd0;
             second_integral <= 15'sd0;
             lfsr <= LFSR_SEED;
-            wait_count <= 2'd0;
+            wait_count <= WAKE_FRAMES;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
         end else if (asleep) begin
             frame_count <= 4'd13;

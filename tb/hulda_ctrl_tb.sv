@@ -175,6 +175,7 @@ module hulda_ctrl_tb;
     logic        expect_quiet = 1'b1;
     int          quiet_grace = 0;
     int          wake_clocks = 0;
+    int          wake_wait = 0;
 
     always @(posedge clk) begin
         logic [7:0] pins;
@@ -197,8 +198,8 @@ module hulda_ctrl_tb;
                 else if (pins != 8'd0 && (pd || !rst_n))
                     fail("output during reset or power-down");
                 else if (pins != 8'd0) begin
-                    // synchroniser and two frames of wake-up wait
-                    if (wake_clocks < 34 || wake_clocks > 37)
+                    // synchroniser, then a frame of wake-up wait after a power-down
+                    if (wake_clocks < wake_wait + 2 || wake_clocks > wake_wait + 3)
                         fail($sformatf("preset starts %0d clocks after release", wake_clocks));
                     mode = PRESET;
                     index = 0;
@@ -275,6 +276,7 @@ module hulda_ctrl_tb;
         quiet_grace = 3;
         repeat (clocks) @(posedge clk);
         wake_clocks = 0;
+        wake_wait = 16;
         #(HALF_PERIOD / 2.0);
         pd = 1'b0;
     endtask
@@ -335,6 +337,7 @@ module hulda_ctrl_tb;
         pd = 1'b0;
         #(500.0);
         wake_clocks = 0;
+        wake_wait = 16;
         clock_enable = 1'b1;
         run_frames(5);
         if (presets_seen != presets_before + 1) fail("no preset after power-down with CLK stopped");
