@@ -7,8 +7,10 @@ vclk clk_src 0 pulse(0 {dvdd} 10n 1n 1n 39.69n 81.38n)
 rclk clk_src clk 50
 .model hulda_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hulda_cosim.vvp" "+wake"]
 
-* full scale, 5 us of power-down, then mid-scale
-vpd pd_src 0 pwl(0 0 5u 0 5.001u {dvdd} 10u {dvdd} 10.001u 0)
+* full scale until ch has held it three times, 1.5 us of power-down, then mid-scale
+.param tsleep = 5.85u
+.param trelease = 7.35u
+vpd pd_src 0 pwl(0 0 {tsleep} 0 {tsleep + 1n} {dvdd} {trelease} {dvdd} {trelease + 1n} 0)
 rpd pd_src pd 50
 
 xtop clk pd c1p c1n c2p c2n rst share hold vrefp vrefn vout avdd dvdd 0 hulda_top
@@ -17,16 +19,22 @@ rload vout 0 20k
 
 .control
 set num_threads=1
-save v(vout) v(pd) v(xtop.g_hd) i(vavdd) i(vdvdd)
-tran 0.5n 16u
+save v(vout) v(pd) v(xtop.ch) v(xtop.g_hd) i(vavdd) i(vdvdd)
+tran 0.5n 13.4u
+
+* ch as it enters power-down
+meas tran ch_sleep_v find v(xtop.ch) at=5.84u
 
 * last microsecond of power-down
-meas tran iavdd_pd avg i(vavdd) from=9u to=10u
-meas tran idvdd_pd avg i(vdvdd) from=9u to=10u
+meas tran iavdd_pd avg i(vavdd) from=6.35u to=7.35u
+meas tran idvdd_pd avg i(vdvdd) from=6.35u to=7.35u
 let pd_iavdd_na = -iavdd_pd*1e9
 let pd_idvdd_na = -idvdd_pd*1e9
 let pd_current_na = pd_iavdd_na + pd_idvdd_na
 print pd_iavdd_na pd_idvdd_na pd_current_na
+
+* start-up overshoot of the output after the release
+meas tran vout_peak_v max v(vout) from=7.35u to=13.4u
 
 linearize v(vout) v(pd) v(xtop.g_hd)
 wrdata wake_wave.txt v(vout) v(pd) v(xtop.g_hd)

@@ -29,54 +29,39 @@ xchg ch vss cap_cmim w=36.5u l=36.5u
 xchh ch vss cap_cmim w=36.5u l=36.5u
 
 * charge switches
+* nmos alone, because a pmos half has under 0.7 V of vsg at the references and
+* forward-biases its n-well from vrefp while avdd is still low
+* half-size dummies on the capacitor side take back the channel charge
 * 129 ohm charge path with the 50 ohm source at ss 2.97 V 70 C, tau 2.3 ns on 17.6 pF
 xn_c1p vrefp c1p n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-* vgs is under 0.7 V at the references, so the pmos mainly balances injection
-xp_c1p vrefp c1pb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
-* half-size dummies on the capacitor side take back the channel charge
 xnd_c1p n1 c1pb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_c1p n1 c1p n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xn_c1n vrefn c1n n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_c1n vrefn c1nb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_c1n n1 c1nb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_c1n n1 c1n n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xn_c2p vrefp c2p n2 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_c2p vrefp c2pb n2 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_c2p n2 c2pb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_c2p n2 c2p n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xn_c2n vrefn c2n n2 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_c2n vrefn c2nb n2 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_c2n n2 c2nb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_c2n n2 c2n n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 
 * share switch, one device straight between the nodes, symmetric source and drain
 xn_sh n2 sh n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=6.68p ad=6.68p ps=39.3u pd=39.3u
-xp_sh n2 shb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.44p ad=1.44p ps=10.1u pd=10.1u
 * half-size dummies on both nodes
 xnd_sh1 n1 shb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_sh1 n1 sh n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xnd_sh2 n2 shb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_sh2 n2 sh n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 
 * reset switches, one on each node, the charge-switch device so both nodes carry equal parasitics
 xn_rs1 vrefn rs n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_rs1 vrefn rsb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_rs1 n1 rsb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_rs1 n1 rs n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xn_rs2 vrefn rs n2 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_rs2 vrefn rsb n2 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_rs2 n2 rsb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_rs2 n2 rs n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 
 * hold switches, one on each node, the same device for equal parasitics
 xn_hd1 ch hd n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_hd1 ch hdb n1 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_hd1 n1 hdb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_hd1 n1 hd n1 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
 xn_hd2 ch hd n2 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
-xp_hd2 ch hdb n2 avdd sg13_hv_pmos w=8u l=0.40u ng=2 as=1.36p ad=1.52p ps=10.7u pd=9.5u
 xnd_hd2 n2 hdb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
-xpd_hd2 n2 hd n2 avdd sg13_hv_pmos w=4u l=0.40u ng=2 as=0.68p ad=0.76p ps=5.4u pd=4.8u
+* half-size dummies on ch as well, because ch keeps the pedestal once the hold opens
+xndc_hd1 ch hdb ch vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
+xndc_hd2 ch hdb ch vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 
 * wire estimates, equal on both nodes
 cw1 n1 vss 25f

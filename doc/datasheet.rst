@@ -66,9 +66,15 @@ DVDD through a thick-oxide header. CH keeps the last value while the switches ar
 power up with their switches open and power-down asserted while DVDD is absent.
 
 PD sets both synchroniser flip-flops of the logic at once, so a power-down during which CLK stops is never
-missed. After the release the logic runs nine preset cycles of two clocks, each charging C1 to VREFP and C2 to
-VREFN and sharing them with CH, which brings CH to mid-scale before the first conversion. A reset release
-runs the same preset.
+missed. The clocked logic takes the synchronised request through a third flip-flop. After the release the
+logic keeps every switch open for one frame (16 clocks) while the bias and the buffer settle, because the
+buffer's input pair moves the isolated CH until then. It then runs nine preset cycles of two clocks, each
+charging C1 to VREFP and C2 to VREFN and sharing them with CH, which brings CH to mid-scale before the first
+conversion. A reset release runs the preset at once, without the wait, so at power-up PD should be held
+until both supplies are up and released afterwards.
+
+The sign selector's dither is a 16-bit Galois LFSR shifting right with the mask 0xB400, seeded with 0xACE1 at reset. The
+loop states are cleared at reset and kept through a power-down.
 
 Ports
 -----

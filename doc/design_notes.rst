@@ -144,8 +144,10 @@ the convert deck, which ends on three frame hold edges:
      - stopped with 'timestep too small' at 4.7 us
    * - trap, reltol 3e-4
      - 694 s for 6 us, held outputs within 3 uV of the kept setting
-   * - trap, reltol 1e-4, trtol 10 or 30
-     - 138 to 144 s for 2 us, little gain
+   * - trap, reltol 1e-4, with .options trtol 10 or 30
+     - 138 to 144 s for 2 us. The XSPICE bridges and d_cosim make ngspice force trtol to 1, so both runs
+       were trap at reltol 1e-4 with trtol 1 and measured nothing of trtol. Only `set xtrtol` changes it,
+       and it was not tried.
    * - MIM units as plain capacitors, or rppd as plain resistors
      - same number of time points
 

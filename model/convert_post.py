@@ -1,6 +1,18 @@
 """Held-output error, offset and gain of the convert bench."""
 
-from model.measure import MeasurementError, fit_held, held_outputs, read_words, read_wrdata, run_dir, run_post
+import numpy as np
+
+from model.measure import (
+    MeasurementError,
+    fit_held,
+    glitch_area,
+    held_outputs,
+    read_words,
+    read_wrdata,
+    run_dir,
+    run_post,
+    word_hold_edges,
+)
 
 # a warm-up word taken during the preset, then the judged words
 WARMUP = 1
@@ -22,9 +34,19 @@ def main():
     values = [value for _, value in held[WARMUP:WARMUP + JUDGED]]
     previous = [value for _, value in held[WARMUP - 1:WARMUP + JUDGED - 1]]
     result = fit_held(codes, values, previous)
+
+    # glitch of each judged word, from its hold opening to the next hold edge
+    edges = word_hold_edges(time, hold, words, hold.max() / 2, FRAME)
+    areas = [glitch_area(time, vout, hold, hold.max() / 2, edges[index], edges[index + 1])
+             for index in range(WARMUP, WARMUP + JUDGED)]
+    for code, area in zip(codes, areas):
+        print(f"glitch code {code:4d}  {area * 1e9:+.4f} nV s")
+    result["glitch_area_nvs"] = float(np.mean(areas) * 1e9)
+    result["glitch_worst_nvs"] = float(areas[int(np.argmax(np.abs(areas)))] * 1e9)
     for code, value, error in zip(codes, values, result["residual_lsb"]):
         print(f"held code {code:4d}  {value:.6f} V  residual {error:+.3f} LSB")
-    for name in ("held_error_lsb", "offset_mv", "gain_error_pct", "hold_memory"):
+    for name in ("held_error_lsb", "offset_mv", "gain_error_pct", "hold_memory", "glitch_area_nvs",
+                 "glitch_worst_nvs"):
         print(f"{name} = {result[name]:.6g}")
 
 

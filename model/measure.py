@@ -110,11 +110,8 @@ def settle_time(time, value, start, end, final, tolerance):
     return float(window_time[last + 1] - start)
 
 
-def held_outputs(time, vout, hold, words, hold_threshold, delay):
-    """Held output of each captured word, read just before the hold edge of the next word.
-
-    A word's own hold edge is the first one later than its capture plus `delay`.
-    """
+def word_hold_edges(time, hold, words, hold_threshold, delay):
+    """Hold edge of each captured word, the first one later than its capture plus `delay`."""
     edges = rising_edges(time, hold, hold_threshold)
     own_edges = []
     for captured, _ in words:
@@ -124,10 +121,34 @@ def held_outputs(time, vout, hold, words, hold_threshold, delay):
         own_edges.append(following[0])
     if np.any(np.diff(own_edges) <= 0):
         raise MeasurementError("two words share one hold edge")
+    return own_edges
+
+
+def held_outputs(time, vout, hold, words, hold_threshold, delay):
+    """Held output of each captured word, read just before the hold edge of the next word."""
+    own_edges = word_hold_edges(time, hold, words, hold_threshold, delay)
     held = []
     for (_, code), next_edge in zip(words, own_edges[1:]):
         held.append((code, value_at(time, vout, next_edge - 2e-9)))
     return held
+
+
+def glitch_area(time, vout, hold, hold_threshold, edge, next_edge):
+    """Area of the output against its held value, from the hold opening to the next hold edge.
+
+    The held value is the one read just before the next edge, so a pedestal left by the
+    opening counts in the held value and the transient around it counts here.
+    """
+    openings = falling_edges(time, hold, hold_threshold)
+    openings = openings[(openings > edge) & (openings < next_edge)]
+    if len(openings) != 1:
+        raise MeasurementError(f"{len(openings)} hold openings between two hold edges, 1 expected")
+    end = next_edge - 2e-9
+    held = value_at(time, vout, end)
+    inside = (time > openings[0]) & (time < end)
+    window_time = np.concatenate([[openings[0]], time[inside], [end]])
+    window_vout = np.concatenate([[value_at(time, vout, openings[0])], vout[inside], [held]])
+    return float(np.trapezoid(window_vout - held, window_time))
 
 
 def fit_held(codes, held, previous):

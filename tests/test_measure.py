@@ -6,6 +6,7 @@ from model.measure import (
     MeasurementError,
     falling_edges,
     fit_held,
+    glitch_area,
     held_outputs,
     read_words,
     read_wrdata,
@@ -122,6 +123,36 @@ def test_held_outputs_read_before_the_next_hold_edge(delay, expected):
     held = held_outputs(time, vout, hold, words, 1.65, delay)
     assert [code for code, _ in held] == [100, 200]
     assert [value for _, value in held] == pytest.approx(expected)
+
+
+def hold_opening(amplitude, tau):
+    time = np.linspace(0, 2e-6, 200001)
+    hold = np.where((time >= 0.2e-6) & (time < 0.5e-6), 3.3, 0.0)
+    hold[time >= 1.5e-6] = 3.3
+    vout = np.full_like(time, 0.55)
+    after = time >= 0.5e-6
+    vout[after] += amplitude * np.exp(-(time[after] - 0.5e-6) / tau)
+    return time, vout, hold
+
+
+@pytest.mark.parametrize("amplitude", [-10e-3, 4e-3])
+def test_glitch_area_of_a_decaying_opening_step(amplitude):
+    tau = 20e-9
+    time, vout, hold = hold_opening(amplitude, tau)
+    area = glitch_area(time, vout, hold, 1.65, 0.2e-6, 1.5e-6)
+    assert area == pytest.approx(amplitude * tau, rel=0.01)
+
+
+def test_glitch_area_is_zero_for_a_clean_hold():
+    time, vout, hold = hold_opening(0.0, 20e-9)
+    assert abs(glitch_area(time, vout, hold, 1.65, 0.2e-6, 1.5e-6)) < 1e-18
+
+
+def test_glitch_area_needs_a_hold_opening():
+    time, vout, hold = hold_opening(5e-3, 20e-9)
+    hold[time >= 0.2e-6] = 3.3
+    with pytest.raises(MeasurementError):
+        glitch_area(time, vout, hold, 1.65, 0.2e-6, 1.5e-6)
 
 
 @pytest.mark.parametrize("before, after", [(0.3, 0.567), (0.7, 0.433)])

@@ -20,21 +20,17 @@ set num_threads=1
 save i(vavdd) i(vrefp) i(vrefn) v(xtop.pd_av) v(xtop.g_c1p) v(xtop.g_c1n) v(xtop.g_c2p) v(xtop.g_c2n)
 + v(xtop.g_sh) v(xtop.g_rs) v(xtop.g_hd) v(avdd)
 tran 10n 120u
-* below about 0.7 V of avdd the references forward-bias the pmos wells, so the
-* ramp is judged from 40 us (1.3 V) on, and the start is printed apart
-meas tran vrefp_start min i(vrefp) from=0 to=20u
-meas tran vrefp_peak max i(vrefp) from=40u to=120u
-meas tran vrefp_low min i(vrefp) from=40u to=120u
-meas tran vrefn_peak max i(vrefn) from=40u to=120u
+meas tran vrefp_peak max i(vrefp) from=0 to=120u
+meas tran vrefp_low min i(vrefp) from=0 to=120u
+meas tran vrefn_peak max i(vrefn) from=0 to=120u
 meas tran iavdd_end avg i(vavdd) from=110u to=120u
 meas tran pd_av_end find v(xtop.pd_av) at=120u
 let gates = v(xtop.g_c1p) + v(xtop.g_c1n) + v(xtop.g_c2p) + v(xtop.g_c2n) + v(xtop.g_sh) + v(xtop.g_rs) + v(xtop.g_hd)
 meas tran gate_sum_max max gates
-let vrefp_start_ua = -vrefp_start*1e6
 let vrefp_out_na = -vrefp_low*1e9
 let vrefp_in_na = vrefp_peak*1e9
 let vrefn_in_na = vrefn_peak*1e9
 let iavdd_end_na = -iavdd_end*1e9
-print vrefp_start_ua vrefp_out_na vrefp_in_na vrefn_in_na iavdd_end_na pd_av_end gate_sum_max
+print vrefp_out_na vrefp_in_na vrefn_in_na iavdd_end_na pd_av_end gate_sum_max
 .endc
 .end
