@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim sim test check pending outside clean
+.PHONY: all cosim sim test check pending outside crossings clean
 
 all: cosim
 
@@ -37,6 +37,19 @@ outside: cosim
 	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70
 	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) avdd_first --corner $$corner || exit 1; done
 	signoff sim $(OUTSIDE) wake_clock_stopped --corner tt
+
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_BENCHES := phase bias_startup buffer_ac buffer_settle ratio
+
+# each point at its own temperature, which replaces the rows' two ends
+crossings:
+	status=0; \
+	for point in ff_low_hot:70 ss_hot:70 ff_high_cold:-10 tt_passives_wcs:25 tt_passives_bcs:25; do \
+		corner=$${point%:*}; temp=$${point#*:}; \
+		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --samples 3 \
+			--out build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
