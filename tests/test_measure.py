@@ -13,6 +13,7 @@ from model.measure import (
     rising_edges,
     settle_time,
 )
+from model.offset_post import offset
 from model.settle_post import hold_step, measured_edges
 from model.wake_post import wake_time
 
@@ -245,3 +246,22 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     words.write_text("100.0 5000\n")
     with pytest.raises(MeasurementError):
         read_words(words)
+
+
+def test_offset_of_a_following_output():
+    vin = np.full(100, 0.5)
+    assert offset(vin, vin + 1.2e-3) == pytest.approx(1.2e-3)
+    assert offset(vin, vin - 0.4e-3) == pytest.approx(-0.4e-3)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.7, 3.3])
+def test_offset_fails_on_a_dead_or_stuck_output(level):
+    with pytest.raises(MeasurementError):
+        offset(np.full(100, 0.5), np.full(100, level))
+
+
+def test_offset_fails_on_a_wrong_input_or_a_moving_output():
+    with pytest.raises(MeasurementError):
+        offset(np.full(100, 0.3), np.full(100, 0.3))
+    with pytest.raises(MeasurementError):
+        offset(np.full(100, 0.5), np.linspace(0.49, 0.51, 100))
