@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim sim test check pending outside crossings clean
+.PHONY: all cosim layout sim test check pending outside crossings clean
 
 all: cosim
 
@@ -14,6 +14,14 @@ build/cosim/hulda_cosim.vvp: tb/hulda_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tb/hulda_cosim.sv $(RTL)
 
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/gds/hulda_core.gds
+
+build/gds/hulda_core.gds: layout/hulda_core.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/hulda_core.py $@
+
 sim: cosim
 	signoff sim signoff/hulda.toml convert --corner tt
 
@@ -24,7 +32,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: cosim test
+check: cosim layout test
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \

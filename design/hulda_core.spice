@@ -1,4 +1,4 @@
-.subckt hulda_core vrefp vrefn ch c1p c1pb c1n c1nb c2p c2pb c2n c2nb sh shb rs rsb hd hdb avdd vss
+.subckt hulda_core vrefp vrefn ch c1p c1pb c1n c1nb c2p c2pb c2n c2nb sh shb rs rsb hd hdb vss
 
 * c1 and c2, eight 2 pF units each, bottom plate on vss
 xc1a n1 vss cap_cmim w=36.5u l=36.5u
@@ -63,8 +63,4 @@ xnd_hd2 n2 hdb n2 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u
 xndc_hd1 ch hdb ch vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 xndc_hd2 ch hdb ch vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 
-* wire estimates, equal on both nodes
-cw1 n1 vss 25f
-cw2 n2 vss 25f
-cwh ch vss 15f
 .ends hulda_core

@@ -16,7 +16,7 @@ xls_hd sw_hold pd_av g_hd g_hdb vdd_sw avdd vss hulda_ls
 xls_pd run vss run_av pd_av dvdd avdd vss hulda_ls
 
 xcore vrefp vrefn ch g_c1p g_c1pb g_c1n g_c1nb g_c2p g_c2pb g_c2n g_c2nb
-+ g_sh g_shb g_rs g_rsb g_hd g_hdb avdd vss hulda_core
++ g_sh g_shb g_rs g_rsb g_hd g_hdb vss hulda_core
 
 xbias ibias pd_av avdd vss hulda_bias
 xbuf ch vout vout ibias pd_av avdd vss hulda_buf
