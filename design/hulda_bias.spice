@@ -15,11 +15,10 @@ xr1 nr vss vss rppd w=0.5u l=71u b=0 ; 36 kohm for 2.5 uA at tt
 xmn3 ibias nb vss vss sg13_hv_nmos w=8u l=2u ng=2 as=1.6p ad=1.6p ps=10u pd=10u ; twice mn1 for 5 uA
 
 * start-up
-xcsu avdd su cap_cmim w=12u l=12u ; holds su near avdd through a slow ramp
-xmps1 su pdb avdd avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; presets su high in power-down
-xmns2 su nb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow discharge lets the loop take over
-xmns1 pg su sk vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; injector, pulls pg down until su falls
-xmns3 sk pdb vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; opens the injector path in power-down
+xcsu pdb su cap_cmim w=3u l=3u ; about 14 fF, as much as the injector gate, so pdb lifts su to about half of avdd
+xmss su nb vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four times mn1, drains su within tens of ns once the reference runs
+xmsi pg su vss vss sg13_hv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; injector, long so that it tips the loop without driving it past its final current
+xmsd su pd vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; holds su and the injector off in power-down
 
 * wire estimates
 cwbias ibias vss 5f ; half of the route to hulda_buf
