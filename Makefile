@@ -37,6 +37,7 @@ outside: cosim
 	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70
 	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) avdd_first --corner $$corner || exit 1; done
 	signoff sim $(OUTSIDE) wake_clock_stopped --corner tt
+	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) dvdd_removal --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -13,7 +13,10 @@ xls_rs sw_rst pd_av g_rs g_rsb vdd_sw avdd vss hulda_ls
 xls_hd sw_hold pd_av g_hd g_hdb vdd_sw avdd vss hulda_ls
 
 * power-down shifter stays on dvdd, its outb is pd_av
-xls_pd run vss run_av pd_av dvdd avdd vss hulda_ls
+xls_pd run dvdd_lost run_av pd_av dvdd avdd vss hulda_ls
+
+* forces pd_av when dvdd is gone while avdd stays up
+xdet dvdd_lost dvdd avdd vss hulda_det
 
 xcore vrefp vrefn ch g_c1p g_c1pb g_c1n g_c1nb g_c2p g_c2pb g_c2n g_c2nb
 + g_sh g_shb g_rs g_rsb g_hd g_hdb avdd vss hulda_core

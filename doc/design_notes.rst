@@ -154,3 +154,77 @@ clone, which took about 100 minutes, so CI missed its 30-minute aim by far. The 
 nine words instead of eighteen and runs to 14.9 us, which took 21.8 to 23.3 minutes a corner in `signoff sim`.
 Whole runs of that deck with other integration settings are compared in Runs outside CI. The run limit of
 the convert and wake benches is still 118 minutes.
+
+Bias start-up injector at the power-down release
+------------------------------------------------
+
+The first start-up circuit preset its sense node su to AVDD in power-down and let a 1u/4u device gated by nb
+discharge it after the release. The injector then stayed on long after the reference had started, pulled
+ibias down to 0.27 V and drew 4 mA from AVDD (W3 in the review of the first transistor cut, Design review
+of the architecture). An injector that turns off only on a mirrored copy of the reference would instead
+stay on against the clamp in power-down, because the clamped reference mirrors nothing (N2 in the same
+review).
+
+su is now lifted through a small MIM capacitor from pdb, which follows AVDD on a slow ramp and steps up at
+the release, and a copy of mn1 drains it as soon as the reference current flows, which turns the injector
+off. In power-down pd holds su at VSS, so the injector is off and no preset current flows. The first sizing
+of this form overshot, because su is drained by the copy only once the reference is already rising. With
+38 fF of coupling, a 0.3u/10u injector and a 4u/2u copy the output mirror peaked at 12.1 uA at tt after the
+release against 5.0 uA final, and with a 0.3u/8u injector, 4u by 4u of coupling and an 8u/2u copy it still
+peaked at 7.4 uA (block deck of the bias and the buffer). The copy is now 4u/0.5u, four times as strong as
+mn1, and the coupling capacitor 3u by 3u, about as large as the injector's gate, so su rises to about half of
+AVDD and falls within tens of nanoseconds. On a ramp the injector is held on only by the displacement
+current through that capacitor, which falls with the ramp rate. A 1 ms ramp still started the reference at
+tt, ss_cold at -10 C and ff_hot at 70 C (same block deck), and the macro also gets a release after every
+power-up, because pd_av is asserted until the logic releases it.
+
+`signoff sim signoff/hulda.toml bias_startup --corner CORNER` gives these schematic figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - iref after the ramp and after the release
+     - Start-up after the release
+     - Overshoot
+     - Bias power-down current
+   * - tt
+     - -10 C, 70 C
+     - 4.68 uA, 5.50 uA
+     - 0.110 us, 0.127 us
+     - 0.057%, 0.048%
+     - 0.0003 nA, 0.009 nA
+   * - ss_cold
+     - -10 C, 70 C
+     - 3.98 uA, 4.72 uA
+     - 0.125 us, 0.146 us
+     - 0.063%, 0.052%
+     - 0.00002 nA, 0.0024 nA
+   * - ff_hot
+     - -10 C, 70 C
+     - 5.59 uA, 6.52 uA
+     - 0.103 us, 0.117 us
+     - 0.050%, 0.042%
+     - 0.014 nA, 0.062 nA
+
+The overshoot left is the supply settling at the end of the ramp. The bias has 12 transistors, one fewer
+than before.
+
+DVDD-presence detector
+----------------------
+
+The detector pulls a sense node up from AVDD against an NMOS gated by DVDD. Its first form, a 0.3u/100u
+PMOS pull-up gated by DVDD, drew 98 nA at tt and 122 nA at ff_hot with DVDD up, against the 60 nA budget
+(block deck of the detector). A diode-connected PMOS in series now holds the pull-up near its threshold
+while DVDD is up, and gives it about 1 V more gate drive once DVDD has gone, which cut the current to 15 nA
+at tt and 39 nA at ff_hot. With a 0.3u/4u sensing NMOS the detector tripped at 0.62 to 0.72 V of DVDD,
+close to half of DVDD, and it was lengthened to 12 um, which puts the trip at 0.68 to 0.87 V at tt, at
+both temperature ends of ss and ff, and at the crossings of fast devices with low supplies and slow devices with high ones
+(same block deck).
+
+The first removal run at tt, `signoff sim benches/outside/outside.toml dvdd_removal --corner tt`, then drew
+37.1 nA from AVDD after the removal, 18.5 nA of it in the detector. The sense node rises only to the
+diode's node, so the first inverter, on AVDD, stayed on. Both inverters now run from the diode's node, so
+the whole detector is starved by the diode. A DVDD that stays near the trip point draws at most 88 nA (block deck),
+and the same removal run after the change drew 2.3 nA from AVDD. The detector has 7 transistors.
