@@ -22,7 +22,7 @@ build/gds/hulda_core.gds: layout/hulda_core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/hulda_core.py $@
 
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/hulda.toml convert --corner tt
 
 test:
@@ -41,7 +41,7 @@ check: cosim layout test
 
 OUTSIDE := benches/outside/outside.toml
 
-outside: cosim
+outside: cosim layout
 	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70
 	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) avdd_first --corner $$corner || exit 1; done
 	signoff sim $(OUTSIDE) wake_clock_stopped --corner tt
@@ -51,7 +51,7 @@ CROSSINGS := benches/crossings/crossings.toml
 CROSSING_BENCHES := phase bias_startup buffer_ac buffer_settle ratio
 
 # each point at its own temperature, which replaces the rows' two ends
-crossings:
+crossings: layout
 	status=0; \
 	for point in ff_low_hot:70 ss_hot:70 ff_high_cold:-10 tt_passives_wcs:25 tt_passives_bcs:25; do \
 		corner=$${point%:*}; temp=$${point#*:}; \
