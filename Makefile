@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim layout sim test check pending outside crossings clean
+.PHONY: all cosim layout sim test check pending outside crossings plots clean
 
 all: cosim
 
@@ -59,6 +59,11 @@ crossings: layout
 			--out build/crossings/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# datasheet pictures from the run folders of the last make check; needs matplotlib
+plots: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/hulda_core.gds doc/core_layout.png
+	$(PYTHON) -m model.plots build/signoff/hulda/spec/convert/tt build/signoff/hulda/spec/wake/tt doc
 
 clean:
 	rm -rf build
