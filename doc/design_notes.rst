@@ -230,3 +230,56 @@ The first removal run at tt, `signoff sim benches/outside/outside.toml dvdd_remo
 diode's node, so the first inverter, on AVDD, stayed on. Both inverters now run from the diode's node, so
 the whole detector is starved by the diode. A DVDD that stays near the trip point draws at most 88 nA (block deck),
 and the same removal run after the change drew 2.3 nA from AVDD. The detector has 7 transistors.
+
+Hold pedestal on CH
+-------------------
+
+The hold switches of the first cut had dummies on the C1 and C2 side only. When the hold opened, half of the
+channel charge of both hold switches stayed on CH, which gave the held output -11.1 mV of offset and +0.49%
+of gain error at tt (make check of commit 0f47901). Each hold switch now has a half-size dummy on CH as well,
+driven by the complement, and the PMOS halves are gone (next entry). `signoff sim signoff/hulda.toml convert
+--corner tt` on commit fdf6289, with the schematic core, then gave -1.0 mV of offset, +0.073% of gain error,
+0.047 LSB of held error and a glitch area of -0.013 nV s after the hold opening.
+
+PMOS halves of the switches
+---------------------------
+
+Every switch of the first cut was a transmission gate. At 0.3 to 0.7 V a PMOS half has less than 0.7 V of
+source-gate voltage and carries almost nothing, while its n-well, tied to AVDD, is forward-biased from
+VREFP as long as AVDD is below about 0.7 V. The AVDD-first run drew up to 99.9 uA from VREFP at the start of
+the ramp. The switches are now NMOS alone with their NMOS dummies, so the core has no n-well. The
+AVDD-first run, now judged from its start, draws at most 2.7 nA from VREFP at tt, 4.1 nA at ss_cold and
+0.72 nA at ff_hot (`signoff sim benches/outside/outside.toml avdd_first`, schematic core, commit fdf6289).
+The charge residue at ss, 2.97 V and 70 C with cap wcs stays at 2.5e-7, so the PMOS halves added nothing to
+the charge path.
+
+Reference of the RTL testbench
+------------------------------
+
+The testbench copied the design's loop states and dither register into its reference at every preset and
+held DIN for the whole frame, so a DIN capture one clock late or another dither seed passed with no
+failure. The reference now starts from zero loop states and the specified seed at reset and runs on its
+own, and DIN is unknown outside its window. The first run with the independent reference failed after the
+first power-down: the logic takes a word's loop update in the frame before it converts that word, so a
+power-down in the middle of a frame leaves an update in the loop for a word that is never converted, which
+the reference, updating on converted words, can't see. The testbench now enters power-down just after a
+frame's check, where both hold the same state. The two mutations then gave 170,169 and 6,311 failures
+(`make rtl-bench` on patched copies).
+
+Wake-up wait
+------------
+
+A wait before the presets after a reset as well as after a power-down would have added a frame to the
+convert deck and 1.3 us to the first conversion after every reset. At power-up PD is held until the supplies
+are up, so the bias and the buffer start in the wait that follows its release, and the wait follows a PD
+release alone.
+
+Systematic ratio error of the drawn core
+----------------------------------------
+
+The first drawing placed grounded shields only in the two column gaps between C1 and C2 columns. The outer
+C1 columns then faced a grounded dummy plate on one side, while the two C2 columns faced each other, so C1
+carried more capacitance to VSS. The extracted core gave +0.047% at ss_cold, +0.051% at tt and +0.056% at
+ff_hot with mismatch off, against 0.05% (`signoff sim signoff/core.toml ratio`, with the shifters in the
+deck). With a shield in every column gap each active plate sees the same surroundings, and the core-only
+deck gives +0.013% to +0.015% at the three corners (`signoff run signoff/core.toml`).
