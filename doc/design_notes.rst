@@ -263,8 +263,8 @@ own, and DIN is unknown outside its window. The first run with the independent r
 first power-down: the logic takes a word's loop update in the frame before it converts that word, so a
 power-down in the middle of a frame leaves an update in the loop for a word that is never converted, which
 the reference, updating on converted words, can't see. The testbench now enters power-down just after a
-frame's check, where both hold the same state. The two mutations then gave 170,169 and 6,311 failures
-(`make rtl-bench` on patched copies).
+frame's check, where both hold the same state. The two mutations then gave 170,264 and 6,535 failures
+(`make rtl-bench` on patched copies of commit 372c0fd).
 
 Wake-up wait
 ------------
