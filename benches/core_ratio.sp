@@ -29,16 +29,21 @@ xcore vrefp vrefn ch g_c1p g_c1pb idle idleb g_c2p g_c2pb idle idleb
 
 .control
 set num_threads=1
-save v(xcore.n1) v(xcore.n2) v(vrefn)
+save v(xcore.n1) v(xcore.n2) v(vrefn) v(vrefp)
 tran 0.2n 800n
 meas tran c1_first avg v(xcore.n1) from=360n to=380n
 meas tran c1_second avg v(xcore.n2) from=360n to=380n
 meas tran c2_first avg v(xcore.n1) from=760n to=780n
 meas tran c2_second avg v(xcore.n2) from=760n to=780n
 meas tran low avg v(vrefn) from=360n to=380n
+meas tran high avg v(vrefp) from=360n to=380n
 let with_c1 = (c1_first + c1_second)/2 - low
 let with_c2 = (c2_first + c2_second)/2 - low
 let ratio_error_pct = 100*(with_c1/with_c2 - 1)
 print ratio_error_pct
+
+* the two shares add up to the reference step unless charge is lost whichever capacitor is charged
+let share_error_pct = 100*((with_c1 + with_c2)/(high - low) - 1)
+print share_error_pct
 .endc
 .end
