@@ -6,26 +6,29 @@ xmni pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * bias diode and tail
 xmpd ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the 5 uA reference
-xmp5 tail ibias avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA tail, 4 units
+xmp5 tail ibias avdd avdd sg13_hv_pmos w=20u l=2u ng=5 as=4.08p ad=4.08p ps=26u pd=26u ; 25 uA tail, 5 units, for pair gm against noise
 
 * input pair and mirror
-xmp1 d1 inn tail tail sg13_hv_pmos w=160u l=4u ng=8 as=28p ad=28p ps=180u pd=180u ; wide for gm, long for first-stage gain
-xmp2 n1 inp tail tail sg13_hv_pmos w=160u l=4u ng=8 as=28p ad=28p ps=180u pd=180u ; matched to mp1
-xmn3 d1 d1 vss vss sg13_hv_nmos w=32u l=8u ng=4 as=6p ad=6p ps=40u pd=40u ; long L for 50 dB, narrow to keep the mirror pole high
-xmn4 n1 d1 vss vss sg13_hv_nmos w=32u l=8u ng=4 as=6p ad=6p ps=40u pd=40u ; matched to mn3
+* the pair's well sits on avdd, not on the tail: the body effect lifts |vt| so the pair stays
+* saturated at 0.3 V in, and the well capacitance no longer couples tail noise onto the floating ch
+xmp1 d1 inn tail avdd sg13_hv_pmos w=640u l=1u ng=32 as=116p ad=109p ps=692u pd=651u ; weak inversion, short l keeps the channel charge that couples tail noise small
+xmp2 n1 inp tail avdd sg13_hv_pmos w=640u l=1u ng=32 as=116p ad=109p ps=692u pd=651u ; matched to mp1, 640 um2 for 1/f
+xmn3 d1 d1 vss vss sg13_hv_nmos w=32u l=16u ng=4 as=8.16p ad=5.44p ps=50u pd=33.4u ; low gm and 512 um2 for mirror noise, first-stage gain
+xmn4 n1 d1 vss vss sg13_hv_nmos w=32u l=16u ng=4 as=8.16p ad=5.44p ps=50u pd=33.4u ; matched to mn3
 
 * output stage
-xmp7 out ibias avdd avdd sg13_hv_pmos w=88u l=2u ng=22 as=15p ad=15p ps=100u pd=100u ; 110 uA, twice the 0.7 V load at ss_cold
+xmp7 out ibias avdd avdd sg13_hv_pmos w=112u l=2u ng=28 as=20.4p ad=19.0p ps=130u pd=122u ; 140 uA, driver keeps 70 uA over the 0.7 V load at ss_cold
 xmn6 out n1 vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=10p ad=10p ps=70u pd=70u ; wide for gm at low driver current
 
 * miller compensation
-xrz n1 nz vss rppd w=1u l=33u b=0 ; 8.6 kohm puts a lhp zero near 1.3 gbw
-xcc nz out cap_cmim w=37u l=37u ; 2.1 pF sets gbw
+xrz n1 nz vss rppd w=1u l=40u b=0 ; 10.4 kohm, lhp zero, also damps the release overshoot
+xcc nz out cap_cmim w=42u l=42u ; 2.6 pF sets gbw and slew
 
 * wire estimates
 cwout out vss 10f ; output route to the macro pin
 cwbias ibias vss 5f ; half of the route from hulda_bias
-cwn1 n1 vss 2f ; driver gate route
+cwtail tail vss 8f ; tail route across the wide pair
+cwn1 n1 vss 4f ; driver gate route past the pair
 
 * power-down clamp
 xmpc ibias pdb avdd avdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; shuts every pmos source
