@@ -32,6 +32,15 @@ xcl out 0 cap_cmim w=81.6u l=81.6u
 set num_threads=1
 foreach level 0.3 0.5 0.7
   alter vin dc = $level
+
+  * driver current left over the load at the top of the range
+  if $level = 0.7
+    op
+    let driver_ua = 1e6*@n.xbuf.xmn6.nsg13_hv_nmos[ids]
+    echo driver_ua = $&driver_ua
+    destroy all
+  end
+
   ac dec 40 1 1g
   let freq = real(frequency)
   let loop = -v(out)/v(inn)
