@@ -6,7 +6,7 @@ xmni pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * bias diode and tail
 xmpd ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the 5 uA reference
-xmp5 tail ibias avdd avdd sg13_hv_pmos w=20u l=2u ng=5 as=4.08p ad=4.08p ps=26u pd=26u ; 25 uA tail, 5 units, for pair gm against noise
+xmp5 tail ibias avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=21.7u pd=17.4u ; 20 uA tail, 4 units, more slews harder at release
 
 * input pair and mirror
 * the pair's well sits on avdd, not on the tail: the body effect lifts |vt| so the pair stays
@@ -21,8 +21,8 @@ xmp7 out ibias avdd avdd sg13_hv_pmos w=112u l=2u ng=28 as=20.4p ad=19.0p ps=130
 xmn6 out n1 vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=10p ad=10p ps=70u pd=70u ; wide for gm at low driver current
 
 * miller compensation
-xrz n1 nz vss rppd w=1u l=40u b=0 ; 10.4 kohm, lhp zero, also damps the release overshoot
-xcc nz out cap_cmim w=42u l=42u ; 2.6 pF sets gbw and slew
+xrz n1 nz vss rppd w=1u l=45u b=0 ; 11.7 kohm puts the lhp zero under the second pole
+xcc nz out cap_cmim w=50u l=50u ; 3.75 pF, slower slew keeps the release overshoot under 50 mV
 
 * wire estimates
 cwout out vss 10f ; output route to the macro pin
