@@ -154,3 +154,75 @@ clone, which took about 100 minutes, so CI missed its 30-minute aim by far. The 
 nine words instead of eighteen and runs to 14.9 us, which took 21.8 to 23.3 minutes a corner in `signoff sim`.
 Whole runs of that deck with other integration settings are compared in Runs outside CI. The run limit of
 the convert and wake benches is still 118 minutes.
+
+Buffer driver current at ss_cold
+--------------------------------
+
+With the output at 0.7 V, the driver of the first buffer kept 55.8 uA at ss_cold and -10 C after the 20 kohm
+load had taken its share, against the 70 uA that twice the load current needs (`signoff sim
+signoff/hulda.toml buffer_ac --corner ss_cold`, schematic). The output source mirrors the bias diode, whose
+current falls at ss, so its 22 units became 28 (141 uA at tt). The same command now gives 79.8 uA at
+-10 C and 101.0 uA at 70 C, and the tt and ff_hot runs give 96.5 to 145.3 uA. The buffer draws 166 uA at tt
+against 135 uA before.
+
+Buffer noise on the floating hold capacitor
+-------------------------------------------
+
+`signoff sim signoff/hulda.toml buffer_noise --corner tt` gave 7.4 to 9.1 uV from 20 Hz to 20 kHz with the
+first buffer, an estimate from .noise with the input on the open CH (schematic). A block deck of the same
+form split the 8.1 uV at 25 C into 6.2 uV from the tail's bias, 3.9 uV from the mirror and 3.4 uV from the
+pair. The bias part came almost all from the 1/f noise of the reference's own devices, mirrored into the
+tail. A tail current that moves makes both halves of the pair change their source-gate voltage, and the
+charge that this moves under the gate of the CH half stays on the floating capacitor. An RC filter on the
+tail's gate would need a corner under 20 Hz to remove 1/f noise from the band, so the coupling was cut
+instead.
+
+The pair's well was moved from the tail to AVDD, so the gate-to-well capacitance no longer follows the
+tail. This alone took the block deck from 8.1 to 6.2 uV. In weak inversion the charge that a change of
+current moves under the gate grows with the square of the channel length, so the pair became 640u/1u, with
+the same gate area as the 160u/4u pair and so the same 1/f noise. Against a 320u/2u pair of that area it
+halved the tail coupling.
+The mirror became 32u/16u, with twice the area and less gm. The bench now reads 2.59 to 3.39 uV over the
+three corners, both temperature ends and inputs of 0.3, 0.5 and 0.7 V.
+
+About 1.4 uV of the 3.34 uV at ff_hot and 70 C is the shot noise of the drain junction leakage of the PMOS
+halves of the two hold switches, which integrates on the floating CH (0.2 uV at 25 C). .noise lets it grow
+below 1 kHz as though CH were never refreshed, while the real hold refreshes CH every frame, so the figure
+overstates it. It is kept in the figure. The rppd resistor of the bias makes noise in .noise (0.56 uV of
+thermal and 0.08 uV of 1/f noise at the output of the first buffer at tt), and the bench runs with the default sparse
+solver, because KLU breaks .noise.
+
+Buffer static transfer at 0.3 V
+-------------------------------
+
+`signoff sim signoff/hulda.toml buffer_dc --corner ff_hot` gave 4.50 uV of harmonics at 70 C for the test
+sine through the swept transfer of the first buffer (schematic), and a block deck of the same form put the
+offset at -330 uV at 0.3 V and -230 uV at 0.5 V. At 0.3 V in, the mirror diode held the drains of the pair at 0.81 V, too far above the gates for
+the pair to stay saturated with its low threshold at ff_hot. With the well on AVDD the body effect raises
+the pair's threshold by 0.3 to 0.5 V, so the drains stay at least 0.5 V below the sources at 0.3 V and
+every corner, without another device. The same command and the tt and ss_cold runs now give
+0.02 to 0.13 uV at both temperature ends.
+
+Buffer overshoot at power-down release
+--------------------------------------
+
+These figures come from a block deck, not kept in the project, with the bias, the buffer, the core with
+its hold switches open and CH at 0.7 V, 10 pF with 20 kohm on VOUT, and PD released after 2 us
+(schematic). With the present bias block, whose injector collapses ibias at release, the first buffer
+peaked at 1.65 V at tt. To judge the buffer alone, a current sink that ramps from 0 to 5 uA in 0.1 us or in
+1 us took the place of the bias block. The first buffer then still reached 0.81 to 0.82 V at tt. Its
+driver gate starts at 0 V from the power-down clamp, so VOUT runs past CH before the gate reaches its
+operating bias.
+
+With the wide pair the buffer rose as a normal slewing step, and the 0.1 us ramp gave 0.718 V at tt,
+0.755 V at ss_cold and 0.712 V at ff_hot. A slewing Miller stage overshoots by roughly its tail current over the
+pair's gm, and CH itself rises by 11 to 13 mV at release, because the tail node jumps by about 1 V under the
+gate overlap of the pair. Two other fixes made it worse. An RC of 0.5 to 1 us on the output source's gate
+gave 0.82 to 0.94 V, because the driver gate then sat at 0 V when VOUT reached CH. A 1.1 pF capacitor from
+the power-down inverter's output to the driver gate, to start the gate high, gave 0.776 V at tt and 0.811 V
+at ff_hot. The kept change is a 20 uA tail with an 11.7 kohm nulling resistor and a 3.75 pF Miller
+capacitor, which slew more gently at release. The deck now gives 0.711, 0.731 and 0.712 V for the 1 us
+ramp and 0.711, 0.728 and 0.712 V for the 0.1 us ramp, at tt, ss_cold and ff_hot, within VREFP + 50 mV. With
+the present bias block it still reaches 0.89 to 0.92 V, so the figure depends on a start-up without
+overshoot. `signoff sim signoff/hulda.toml buffer_settle` then gives 0.25 to 0.35 us over the corners,
+against 0.14 to 0.20 us at tt before.
