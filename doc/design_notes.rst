@@ -207,8 +207,8 @@ The well on AVDD leaves the pair's gate-to-well capacitance on CH without bootst
 drives CH from a source put the buffer's input capacitance at 0.81 to 0.85 pF at ff_hot and 70 C and at
 ss_cold and -10 C, against 30 fF for the first buffer, rising by 19 to 27 fF from 0.3 to 0.7 V. It raises
 the hold memory from 1/3 to about 0.345. Its curvature acts only on the step between two held samples,
-because the charge of a constant level is returned unchanged, and the estimate for the test sine at
-10 kHz is under 1 uV of second harmonic, less at lower frequencies. The model takes it with the C(V) of the
+because the charge of a constant level is returned unchanged. A hand estimate with the hold memory gives
+about 1.2 uV of second harmonic for the test sine at 10 kHz, falling in proportion to the frequency. The model takes it with the C(V) of the
 other nodes. The channel charge that leaves CH when the hold opens before the output has caught up fell
 with the new pair: on a copy of the buffer_settle deck at tt, which opens the hold after one clock, CH
 moved by 0.1 mV after the hold at 3.68 us, against 2.5 mV with the first buffer.
