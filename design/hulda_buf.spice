@@ -6,11 +6,12 @@ xmni pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * bias diode and tail
 xmpd ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the 5 uA reference
-xmp5 tail ibias avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=21.7u pd=17.4u ; 20 uA tail, 4 units, more slews harder at release
+xmp5 tail ibias avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=21.7u pd=17.4u ; 20 uA tail, 4 units, a larger tail overshoots more at release
 
 * input pair and mirror
 * the pair's well sits on avdd, not on the tail: the body effect lifts |vt| so the pair stays
-* saturated at 0.3 V in, and the well capacitance no longer couples tail noise onto the floating ch
+* saturated at 0.3 V in, and the well capacitance no longer couples tail noise onto the floating ch.
+* it also leaves about 0.8 pF of gate-to-well capacitance on ch without bootstrap
 xmp1 d1 inn tail avdd sg13_hv_pmos w=640u l=1u ng=32 as=116p ad=109p ps=692u pd=651u ; weak inversion, short l keeps the channel charge that couples tail noise small
 xmp2 n1 inp tail avdd sg13_hv_pmos w=640u l=1u ng=32 as=116p ad=109p ps=692u pd=651u ; matched to mp1, 640 um2 for 1/f
 xmn3 d1 d1 vss vss sg13_hv_nmos w=32u l=16u ng=4 as=8.16p ad=5.44p ps=50u pd=33.4u ; low gm and 512 um2 for mirror noise, first-stage gain
@@ -21,7 +22,7 @@ xmp7 out ibias avdd avdd sg13_hv_pmos w=112u l=2u ng=28 as=20.4p ad=19.0p ps=130
 xmn6 out n1 vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=10p ad=10p ps=70u pd=70u ; wide for gm at low driver current
 
 * miller compensation
-xrz n1 nz vss rppd w=1u l=45u b=0 ; 11.7 kohm puts the lhp zero under the second pole
+xrz n1 nz vss rppd w=1u l=45u b=0 ; 11.7 kohm, lhp zero near 4 MHz lifts the phase through the crossover
 xcc nz out cap_cmim w=50u l=50u ; 3.75 pF, slower slew keeps the release overshoot under 50 mV
 
 * wire estimates
