@@ -17,6 +17,7 @@ rrefn vrefn_src vrefn 50
 
 * requests at dvdd level, 1 ns edges, 50 ohm
 * both capacitors charge together, so c1p drives the c2p shifter too and hd drives share
+* the two measured holds last three clocks, as in a frame
 vc1p c1p_src 0 pwl(
 + 0 0 3640n 0 3641n {dvdd} 3676n {dvdd} 3677n 0 5082n 0 5083n {dvdd} 5118n {dvdd}
 + 5119n 0 5212n 0 5213n {dvdd} 5248n {dvdd} 5249n 0 5342n 0 5343n {dvdd} 5378n {dvdd}
@@ -36,12 +37,12 @@ vhd hd_src 0 pwl(
 + 2651n 0 2702n 0 2703n {dvdd} 2780n {dvdd} 2781n 0 2832n 0 2833n {dvdd} 2910n {dvdd}
 + 2911n 0 2962n 0 2963n {dvdd} 3040n {dvdd} 3041n 0 3092n 0 3093n {dvdd} 3170n {dvdd}
 + 3171n 0 3222n 0 3223n {dvdd} 3300n {dvdd} 3301n 0 3352n 0 3353n {dvdd} 3430n {dvdd}
-+ 3431n 0 3682n 0 3683n {dvdd} 3760n {dvdd} 3761n 0 5124n 0 5125n {dvdd} 5202n {dvdd}
++ 3431n 0 3682n 0 3683n {dvdd} 3926n {dvdd} 3927n 0 5124n 0 5125n {dvdd} 5202n {dvdd}
 + 5203n 0 5254n 0 5255n {dvdd} 5332n {dvdd} 5333n 0 5384n 0 5385n {dvdd} 5462n {dvdd}
 + 5463n 0 5514n 0 5515n {dvdd} 5592n {dvdd} 5593n 0 5644n 0 5645n {dvdd} 5722n {dvdd}
 + 5723n 0 5774n 0 5775n {dvdd} 5852n {dvdd} 5853n 0 5904n 0 5905n {dvdd} 5982n {dvdd}
-+ 5983n 0 6034n 0 6035n {dvdd} 6112n {dvdd} 6113n 0 6364n 0 6365n {dvdd} 6442n {dvdd}
-+ 6443n 0)
++ 5983n 0 6034n 0 6035n {dvdd} 6112n {dvdd} 6113n 0 6364n 0 6365n {dvdd} 6608n {dvdd}
++ 6609n 0)
 rhd hd_src hd 50
 vidle idle_src 0 0
 ridle idle_src idle 50

@@ -40,7 +40,7 @@ BUS_TOP = -33.0
 BUS_PITCH = 1.6
 BUS_WIDTH = 0.6
 BUS_LEFT = -36.0
-BUSES = ["n", "ch", "vrefp", "vrefn", "cp", "cpb", "cn", "cnb", "rs", "rsb", "hd", "hdb", "shb", "vss"]
+BUSES = ["n", "shield", "ch", "vrefp", "vrefn", "cp", "cpb", "cn", "cnb", "rs", "rsb", "hd", "hdb", "shb", "vss"]
 TRUNKS = {"vrefp": -8.0, "vrefn": -10.0, "rs": -12.0, "rsb": -14.0, "hd": -16.0, "hdb": -18.0,
           "shb": -20.0, "vss": -4.0}
 NODE_TRUNK = -30.5
@@ -237,13 +237,16 @@ def bank(flip, names):
         x += width + 3.0
     device_end = x
 
-    # buses
-    ends = {"n": 200.0, "ch": 286.0}
+    # buses; a grounded one keeps the hold node's bus away from the capacitor node's
+    starts = {"ch": 8.0}
+    ends = {"n": 200.0, "shield": 200.0, "ch": 286.0}
     for net in BUSES:
         y = bus_y(net)
-        brect("m4", BUS_LEFT, y - BUS_WIDTH, ends.get(net, device_end), y)
+        brect("m4", starts.get(net, BUS_LEFT), y - BUS_WIDTH, ends.get(net, device_end), y)
         if net in ("cp", "cpb", "cn", "cnb"):
             label("m4", names[net], BUS_LEFT + 0.3, y_of(y - BUS_WIDTH / 2))
+    y = bus_y("shield")
+    bstack("m3", "m4", TRUNKS["vss"] - 0.3, y - BUS_WIDTH, TRUNKS["vss"] + 0.3, y)
 
     # node from the array: exits over the dummies, join, and a stack down to the bus
     columns = C1_COLUMNS if not flip else C2_COLUMNS
