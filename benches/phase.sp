@@ -5,7 +5,6 @@
 
 .param tper = {1/12.288e6}
 .param tframe = {10*tper}
-.param tlate = 1n
 .param tpd = {21*tper + 20n}
 
 * supplies
@@ -19,19 +18,20 @@ rclk clk_src clk 50
 vpd pd_src 0 pulse(0 {dvdd} {tpd} 1n 1n 1 2)
 rpd pd_src pd 50
 
-* requests, frame of 10 clocks, set just after the clock falls
+* requests, frame of 10 clocks, launched at the clock falling edge as the logic does
 * rst 0 8, c1p 1 9, c2n 2, c1n 3, c2p 4, share 1-4 8, hold 5-7
-vrst0 rst_src rst_mid pulse(0 {dvdd} {0*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vrst1 rst_mid 0 pulse(0 {dvdd} {8*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc1p0 c1p_src c1p_mid pulse(0 {dvdd} {1*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc1p1 c1p_mid 0 pulse(0 {dvdd} {9*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc2n c2n_src 0 pulse(0 {dvdd} {2*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc1n c1n_src 0 pulse(0 {dvdd} {3*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vc2p c2p_src 0 pulse(0 {dvdd} {4*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
-vhold hold_src 0 pulse(0 {dvdd} {5*tper + tper/2 + tlate} 1n 1n {3*tper - 1n} {tframe})
-vshare0 share_src share_mid pulse(0 {dvdd} {1*tper + tper/2 + tlate} 1n 1n {4*tper - 1n} {tframe})
-vshare1 share_mid 0 pulse(0 {dvdd} {8*tper + tper/2 + tlate} 1n 1n {1*tper - 1n} {tframe})
+vrst0 rst_src rst_mid pulse(0 {dvdd} {0*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vrst1 rst_mid 0 pulse(0 {dvdd} {8*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vc1p0 c1p_src c1p_mid pulse(0 {dvdd} {1*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vc1p1 c1p_mid 0 pulse(0 {dvdd} {9*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vc2n c2n_src 0 pulse(0 {dvdd} {2*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vc1n c1n_src 0 pulse(0 {dvdd} {3*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vc2p c2p_src 0 pulse(0 {dvdd} {4*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
+vhold hold_src 0 pulse(0 {dvdd} {5*tper + tper/2} 1n 1n {3*tper - 1n} {tframe})
+vshare0 share_src share_mid pulse(0 {dvdd} {1*tper + tper/2} 1n 1n {4*tper - 1n} {tframe})
+vshare1 share_mid 0 pulse(0 {dvdd} {8*tper + tper/2} 1n 1n {1*tper - 1n} {tframe})
 
+* logic output cells, one plain buffer each
 rrst rst_src rst_in 50
 rc1p c1p_src c1p_in 50
 rc1n c1n_src c1n_in 50
