@@ -73,13 +73,15 @@ XNP2B phi2b phi2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XPP2B phi2b phi2 vdd_sw vdd_sw sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gap delays
-XR1 phi1b phi1r vss rppd w=0.5u l=28u b=0
+* sets most of the gap, because rppd and cmim spread less over the corners than gate delay
+XR1 phi1b phi1r vss rppd w=0.5u l=30u b=0
 XC1 phi1r vss cap_cmim w=8u l=8u
 * restores the rc edge
 XND1 phi1d phi1r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * restores the rc edge
 XPD1 phi1d phi1r vdd_sw vdd_sw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR2 phi2b phi2r vss rppd w=0.5u l=18u b=0
+* shorter than xr1, because two more gates lie between phi2 and a phi1 switch than the other way
+XR2 phi2b phi2r vss rppd w=0.5u l=20u b=0
 XC2 phi2r vss cap_cmim w=8u l=8u
 * restores the rc edge
 XND2 phi2d phi2r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
