@@ -154,3 +154,59 @@ clone, which took about 100 minutes, so CI missed its 30-minute aim by far. The 
 nine words instead of eighteen and runs to 14.9 us, which took 21.8 to 23.3 minutes a corner in `signoff sim`.
 Whole runs of that deck with other integration settings are compared in Runs outside CI. The run limit of
 the convert and wake benches is still 118 minutes.
+
+Requests launched at the clock edge
+-----------------------------------
+
+The phase bench now launches every request at the start of the CLK falling edge through one sg13g2_buf_1, as
+the logic does in the whole-circuit decks. With the earlier phase generator and the 13-transistor level
+shifter, `signoff sim signoff/hulda.toml phase --corner ss_cold` saw the C2P switch open only 0.70 ns before
+share closed, the hold gate fall to 0 V inside the three-clock hold, and three switch edges go missing, so the
+bench printed no figures. The buffered request crosses half of DVDD 0.30 ns after CLK does at ss_cold, while
+that phase generator stopped passing requests 0.68 ns after the edge (see Hold time of the requests), so each
+new request went through the phi1 gating and into the share and hold latches. Each request now enters
+hulda_phase through an rppd resistor of 32 um into a 12 um MIM capacitor. In a block deck of the phase bench
+the delayed request reached 30% of DVDD 1.26 ns after phi1b had risen at ss_cold and 0.92 ns after it at
+ff_hot, and no gated output rose above 12 mV at the edge. The whole-circuit decks now pass the requests
+through one plain buffer each, like the bench.
+
+Level-shifter outputs taken from na
+-----------------------------------
+
+A level shifter of 11 transistors took out from na and outb from nb, one stage each, with the source of the na
+pull-down returned to pd so that power-down still forced the switch open. In a block deck with 0.43 pF on each
+output, its switch closed 0.95 ns after the input and opened 4.64 ns after it at ss_cold, against 2.61 ns and
+1.96 ns with both outputs on nb. na rises only through the narrow, long pull-up, so the opening came late and
+the closing early, and every non-overlap gap would have lost about 4.3 ns. Both outputs now follow nb, out
+through two stages and outb through one.
+
+Level-shifter crowbar current
+-----------------------------
+
+With outb driven from nb by a stage as large as the one on out, the phase bench drew 65.6 uA from AVDD at tt
+and 77.5 uA at ff_hot, against 56.5 uA and 63.6 uA with the earlier shifter (`signoff sim signoff/hulda.toml
+phase` at each corner). nb rises slowly through its long pull-up, and the large stage conducted through most
+of that edge. The outb stage is now half the size, and the same runs read 56.4 uA at tt and 63.8 uA at ff_hot.
+
+Non-overlap of the leaner phase generator
+-----------------------------------------
+
+The first cut of the 65-transistor phase generator had equal gap delays (rppd of 20 um into an 8 um MIM
+capacitor) and a minimum inverter driving the phi2 delay. A block deck of the phase bench gave 2.23 ns from a
+phi1 switch opening to share closing and 3.90 ns from share opening to the next phi1 switch closing at
+ss_cold, against 1.79 ns and 2.18 ns at ff_hot. The small inverter added its own resistance to the delay, and
+it spreads with the corner, and two more gates lie between phi2 and a phi1 switch than the other way. The phi2
+delay is now driven as strongly as the phi1 delay, and the two resistors are 30 um and 20 um. `signoff sim
+signoff/hulda.toml phase` then gave 1.91 to 2.11 ns at ff_hot, 2.37 to 2.50 ns at tt and 2.99 to 3.54 ns at
+ss_cold.
+
+Power-down current of the phase bench
+-------------------------------------
+
+pd_idvdd_na of the phase bench rose from 0.06 nA to 0.62 nA at ss_cold and from 0.19 nA to 0.65 nA at tt
+(`signoff sim signoff/hulda.toml phase`), and fell from 3.26 nA to 1.46 nA at ff_hot. The bench keeps toggling
+the requests through power-down, and the wells of the pmos devices that pass the requests sit on DVDD, so each
+request edge moves charge through their junction capacitance into DVDD. The one-microsecond window does not
+hold whole frames, so the average is not zero. With the logic's supply removed at the power-down request in a
+copy of the bench, the same figure read -0.005 nA at ss_cold. The wells stay on DVDD, because on vdd_sw a
+request left high in power-down would forward-bias them into the dead rail.
