@@ -33,6 +33,11 @@ let pd_idvdd_na = -idvdd_pd*1e9
 let pd_current_na = pd_iavdd_na + pd_idvdd_na
 print pd_iavdd_na pd_idvdd_na pd_current_na
 
+* the last quarter alone, to show whether the current has settled
+meas tran iavdd_late avg i(vavdd) from=7.1u to=7.35u
+let pd_iavdd_late_na = -iavdd_late*1e9
+print pd_iavdd_late_na
+
 * start-up overshoot of the output after the release
 meas tran vout_peak_v max v(vout) from=7.35u to=13.4u
 

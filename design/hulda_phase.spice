@@ -3,8 +3,9 @@
 * power-down
 * sinks the pull-down of the power-down shifter when pd rises
 XNRUN run pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* leaks under 1 nA at ff 70 C
-XPRUN run pd dvdd dvdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The power-down shifter's keeper pulls run down through its input device until the latch
+* flips, so run needs a strong pull-up to flip it after a power-up in power-down.
+XPRUN run pd dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 * 80 um, vdd_sw droops under 50 mV with only 1.08 V of gate drive at ss
 XHDR vdd_sw pd dvdd dvdd sg13_hv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * holds vdd_sw through the clock edges
