@@ -421,3 +421,25 @@ request edge moves charge through their junction capacitance into DVDD. The one-
 hold whole frames, so the average is not zero. With the logic's supply removed at the power-down request in a
 copy of the bench, the same figure read -0.005 nA at ss_cold. The wells stay on DVDD, because on vdd_sw a
 request left high in power-down would forward-bias them into the dead rail.
+
+Power-down shifter held by its own keeper
+-----------------------------------------
+
+The leaner shifter takes its input on the source of its second input device, so the driver of its input
+sinks the latch's pull-down until the latch flips. The first whole-circuit runs with it, `signoff sim
+signoff/hulda.toml convert wake` at tt and ss_cold, never left power-down: the shifter of the power-down
+request starts in its power-down state, as it must, and its keeper pulled run down through the input device
+to 0.42 V at tt, where the 0.5u/0.5u pull-up of run and the keeper balanced below the latch's threshold. The
+phase bench had not shown it, because its supplies start at their full value. run now has a 4u/0.13u
+pull-up, and a 1.2 us slice of the convert deck leaves power-down at tt and at ss_cold.
+
+Hold node coupling in the drawn core
+------------------------------------
+
+The first drawing ran the hold-node bus beside the capacitor-node bus in each switch bank, which gave
+14.4 fF between CH and each of the C1 and C2 nodes. While the hold is open those nodes swing through the next
+conversion, so the held value read before the next hold edge moved with the next word, which the fit of
+gain, offset and hold memory can't take. `signoff sim signoff/hulda.toml convert --corner tt` gave 2.95 LSB
+with that core. A grounded bus now runs between the two, and the hold bus starts at the first hold switch,
+which left 2.7 fF on each node, about the coupling that a drawn 32u switch has between its own source and
+drain.
