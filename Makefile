@@ -42,10 +42,9 @@ check: cosim layout test
 OUTSIDE := benches/outside/outside.toml
 
 outside: cosim layout
-	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70
-	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) avdd_first --corner $$corner || exit 1; done
-	signoff sim $(OUTSIDE) wake_clock_stopped --corner tt
-	for corner in tt ss_cold ff_hot; do signoff sim $(OUTSIDE) dvdd_removal --corner $$corner || exit 1; done
+	signoff sim $(OUTSIDE) charge_residue --corner ss_cold --at temp=70 --out build/outside/charge_residue
+	signoff sim $(OUTSIDE) avdd_first dvdd_removal wake_clock_stopped --corner tt,ss_cold,ff_hot \
+		--out build/outside/corners
 
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_BENCHES := phase bias_startup buffer_ac buffer_settle ratio
