@@ -139,27 +139,52 @@ Blocks
    * - hulda_core
      - AVDD
      - C1, C2 and CH of eight 2 pF cap_cmim units each. Charge, share, reset and hold switches are
-       thick-oxide transmission gates of 32 um NMOS and 8 um PMOS with half-size dummies, one reset and one
-       hold switch on each node. The charge path is 129 ohm with the 50 ohm source at ss, 2.97 V, 70 C.
+       thick-oxide 32 um NMOS devices with half-size NMOS dummies, one reset and one hold switch on each node,
+       and the hold switches have dummies on CH as well. The charge path is 129 ohm with the 50 ohm source at
+       ss, 2.97 V, 70 C. The core is drawn (see Layout).
    * - hulda_ls
      - DVDD, AVDD
-     - latching level shifter with both output polarities, eight in all. It draws no static current, keeps
-       its state with its input side unpowered and powers up with out low.
+     - latching level shifter with both output polarities, eight in all, 13 transistors each. It draws no
+       static current, keeps its state with its input side unpowered and powers up with its switch open and
+       power-down asserted.
    * - hulda_phase
      - DVDD
-     - non-overlapping phases with rppd and MIM gap delays, request gating and capture, clock gate, and an
-       80 um thick-oxide PMOS header on the switched supply.
+     - non-overlapping phases with rppd and MIM gap delays, request gating with an RC hold on every request
+       input, clock gate, and an 80 um thick-oxide PMOS header on the switched supply.
    * - hulda_bias
      - AVDD
-     - beta multiplier with a 36 kohm rppd resistor, 5 uA out, start-up circuit with no current once started,
-       and a power-down clamp.
+     - beta multiplier with a 36 kohm rppd resistor, 5 uA out, a start-up injector that a mirrored copy of the
+       reference turns off and that power-down holds off, and a power-down clamp.
+   * - hulda_det
+     - AVDD
+     - DVDD-presence detector, a diode-starved pull-up against an NMOS gated by DVDD, which forces the
+       power-down shifter when DVDD falls below about 0.7 to 0.87 V. It draws 15 nA at tt and 39 nA at ff_hot.
    * - hulda_buf
      - AVDD
-     - PMOS-input two-stage Miller amplifier in unity gain, 20 uA tail, 110 uA class-A output branch,
-       2.05 pF Miller capacitor with an 8.5 kohm nulling resistor.
+     - PMOS-input two-stage Miller amplifier in unity gain. The 640u/1u input pair has its well on AVDD, the
+       mirror is 32u/16u, the tail 20 uA and the class-A output source 140 uA, with a 3.75 pF Miller
+       capacitor and an 11.7 kohm nulling resistor.
    * - hulda_ctrl
      - DVDD
      - SystemVerilog sequencer, word register, sign selector and power-down sequencing.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is drawn by layout/hulda_core.py with the kit's PCells (make layout). C1 and C2 take the four
+inner columns of a six by six array of 36.5 um cap_cmim units in the order C1, C2, C2, C1, inside a ring of
+dummy units whose plates are grounded. A grounded TopMetal1 shield runs in every column gap of the active
+rows, so each active unit sees the same surroundings and the C1 and C2 plates never face each other. CH
+takes two columns beside the array. The bottom plates sit on a grounded Metal5 sheet. C1 leaves the array
+downward and C2 upward on TopMetal2 over the dummy row, and each node has its own switch bank, the C2 bank
+the mirror image of the C1 bank about the array's middle. The share switch sits between the banks at the
+middle of the left side. A grounded bus separates each bank's capacitor-node bus from its hold-node bus.
+
+signoff/core.toml checks the drawing with the kit's KLayout deck (antennas and density not run), Magic and
+netgen for LVS, and a capacitance extraction, and every bench of signoff/hulda.toml simulates the extracted
+core. The area is 140,960 um2.
 
 Characteristics
 ---------------

@@ -33,7 +33,7 @@ def main(convert_run, wake_run, doc_folder):
     plot_wave(Path(convert_run) / "convert_wave.txt", 3,
               "convert at tt, extracted core, other blocks schematic: VOUT over the words", doc / "convert_tt.png")
     plot_wave(Path(wake_run) / "wake_wave.txt", 3,
-              "wake at tt, extracted core, other blocks schematic: 4095, 1.5 us of power-down, mid-scale", doc / "wake_tt.png")
+              "wake at tt, extracted core, other blocks schematic: 4095, 2 us of power-down, mid-scale", doc / "wake_tt.png")
 
 
 if __name__ == "__main__":

@@ -4,13 +4,13 @@ hulda-dac wake-up with the clock stopped during power-down
 
 * the soc gates the clock two cycles after pd rises and restarts it at release
 vclk clk_free 0 pulse(0 {dvdd} 10n 1n 1n 39.69n 81.38n)
-ven clk_enable 0 pwl(0 {dvdd} 6.04u {dvdd} 6.041u 0 7.35u 0 7.351u {dvdd})
+ven clk_enable 0 pwl(0 {dvdd} 6.04u {dvdd} 6.041u 0 7.85u 0 7.851u {dvdd})
 xgate clk_src clk_free clk_enable dvdd_logic 0 sg13g2_and2_1
 rclk clk_src clk 50
 .model hulda_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hulda_cosim.vvp" "+wake"]
 
-* full scale, 1.5 us of power-down, then mid-scale, as in the wake bench
-vpd pd_src 0 pwl(0 0 5.85u 0 5.851u {dvdd} 7.35u {dvdd} 7.351u 0)
+* full scale, 2 us of power-down, then mid-scale, as in the wake bench
+vpd pd_src 0 pwl(0 0 5.85u 0 5.851u {dvdd} 7.85u {dvdd} 7.851u 0)
 rpd pd_src pd 50
 
 xtop clk pd c1p c1n c2p c2n rst share hold vrefp vrefn vout avdd dvdd 0 hulda_top
@@ -20,11 +20,11 @@ rload vout 0 20k
 .control
 set num_threads=1
 save v(vout) v(pd) v(xtop.g_hd) i(vavdd) i(vdvdd)
-tran 0.5n 13.4u
+tran 0.5n 13.9u
 
 * last microsecond of power-down
-meas tran iavdd_pd avg i(vavdd) from=6.35u to=7.35u
-meas tran idvdd_pd avg i(vdvdd) from=6.35u to=7.35u
+meas tran iavdd_pd avg i(vavdd) from=6.85u to=7.85u
+meas tran idvdd_pd avg i(vdvdd) from=6.85u to=7.85u
 let pd_iavdd_na = -iavdd_pd*1e9
 let pd_idvdd_na = -idvdd_pd*1e9
 let pd_current_na = pd_iavdd_na + pd_idvdd_na
