@@ -366,6 +366,12 @@ the present bias block it still reaches 0.89 to 0.92 V, so the figure depends on
 overshoot. `signoff sim signoff/hulda.toml buffer_settle` then gives 0.25 to 0.35 us over the corners,
 against 0.14 to 0.20 us at tt before.
 
+With the reworked bias start-up in place, the whole-circuit wake bench (`signoff sim signoff/hulda.toml
+wake` on commit 1322dab, extracted core, other blocks schematic) peaked at 0.742 V at tt, 0.793 V at ss_cold
+and 0.692 V at ff_hot after the release, so ss_cold still misses VREFP + 50 mV by 43 mV. The driver gate
+still starts from the power-down clamp at VSS. A replica that holds it near its operating bias, as the plan
+asks, is not built yet, and the row stands in signoff/pending with the figure.
+
 Requests launched at the clock edge
 -----------------------------------
 
