@@ -22,7 +22,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - The output driver keeps at least twice the load current at 0.7 V at ss_cold, with 50 dB or more
        in the first stage. The buffer is budgeted at 450 uW.
      - buffer_ac at 0.3, 0.5 and 0.7 V, every corner, -10 and 70 C (65.9 degrees at worst, schematic).
-       The DC sweep into the model is not yet run.
+       buffer_dc sweeps the static transfer into 20 kohm and writes it for the model, which is not built
+       yet.
    * - R2
      - One mid-scale conversion at power-down entry leaves CH up to 67 mV off after code 4095, because
        the hold keeps a third of the old value. Wake-up then takes six or seven conversions.
@@ -67,8 +68,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
        of 16 pF, against a 0.3% ratio budget.
      - serious
      - One hold and one reset switch on each node, driven together.
-     - ratio, 30 mismatch samples at tt (0.060% at 3 sigma, schematic). The core is not drawn yet, so the
-       extracted systematic part is not yet run.
+     - ratio, 30 mismatch samples at tt on the extracted core, and ratio_systematic in signoff/core.toml,
+       mismatch off, at most 0.05% (figures in the datasheet, Characteristics).
    * - R9
      - The benches add to 165 CPU minutes, and nine long whole-circuit runs need two waves on eight
        cores.
@@ -101,7 +102,9 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - The array must shield the C1 and C2 nodes from each other, and the role-independent share error
        must be measured on the extracted core and taken into the model.
-     - not built yet (layout and model), listed as pending.
+     - The drawn core has a grounded shield in every column gap and mirrored switch banks. signoff/core.toml
+       prints the extracted C1 to C2 coupling (2.2 fF) and the role-independent share error. The model that
+       takes them is not built yet, listed as pending.
    * - S2
      - Freezing the loop at every mid-scale word turns the ratio error into a fixed 300 uV error at code
        2048, which a quiet sine near mid-scale turns into harmonics.
@@ -159,19 +162,26 @@ reading and N1 to N5 from a second reading of the changed plan.
      - At PD release VOUT jumps to 1.59 V and AVDD draws 4 mA. The start-up injector stays on, and the
        output source floods the load with the driver gate clamped low.
      - serious
-     - not made yet
-     - not yet run (wake.vout_peak_v), listed as pending.
+     - The injector is lifted through a small MIM capacitor from pdb and turned off by a mirrored copy of
+       the reference, and the buffer has a 20 uA tail with a 3.75 pF Miller capacitor that slews gently.
+       The driver gate still starts from VSS, without a replica of its bias.
+     - bias_startup prints the start-up time, the peak and the overshoot, with project rows. Project row
+       vout_peak on the wake bench (at most VREFP + 50 mV): see Characteristics in the datasheet; ss_cold
+       is unmet and stands in signoff/pending.
    * - W4
      - The hold switches have dummies on the C1 and C2 side only, which gives about -10 mV of offset,
        +0.45% of gain and a 10 mV dip at each hold edge.
      - moderate
-     - not made yet
-     - not yet run (glitch area in convert), listed as pending.
+     - Half-size dummies on CH for both hold switches.
+     - convert prints offset, gain error and the glitch area after each hold opening at every corner
+       (datasheet, Characteristics). The first run with them gave -1.0 mV and +0.073% at tt.
    * - W5, N5
      - DVDD lost with AVDD up leaves the shifters latched and 140.7 uA flowing from AVDD.
      - serious
-     - not made yet (DVDD-presence detector)
-     - not yet run (DVDD-removal run), listed as pending.
+     - DVDD-presence detector hulda_det on AVDD, with a diode-starved static current, forcing the
+       power-down shifter.
+     - DVDD-removal run in make outside at every corner (Runs outside CI): power-down asserted 0.05 to
+       0.25 us after DVDD crosses half its value, AVDD current afterwards 4.7 to 10.2 nA.
    * - W6
      - A dead or flat VOUT gave held_error_lsb 0, wake_us 0 and settle_us 0.
      - serious
@@ -183,48 +193,59 @@ reading and N1 to N5 from a second reading of the changed plan.
    * - W7
      - While AVDD ramps through 0 to 0.7 V, 99.9 uA flows out of VREFP through the PMOS halves' n-wells.
      - moderate
-     - not made yet
-     - not yet run (AVDD-first run judged from its start), listed as pending.
+     - Every switch is NMOS alone with NMOS dummies, because no PMOS half helps at 0.3 to 0.7 V.
+     - AVDD-first run judged from its start at every corner (Runs outside CI): at most 2.4 nA out of
+       VREFP.
    * - W8
      - The logic's requests get their hold margin after the CLK falling edge from delay cells in the
        benches, outside the macro.
      - serious
-     - not made yet
-     - not yet run, listed as pending.
+     - Every request enters hulda_phase through an rppd and MIM delay, so the request being replaced is
+       seen until phi1 has fallen.
+     - phase bench with requests launched at the CLK falling edge through one sg13g2_buf_1 each, and the
+       whole-circuit benches with one sg13g2_buf_1 on each logic output. The old phase generator fails the
+       phase bench at ss_cold.
    * - W9
      - The RTL testbench passes a DIN capture one clock late and another seed, and PD steers clocked
        flip-flops asynchronously.
      - moderate
-     - not made yet
-     - not yet run (the two mutations as planted faults), listed as pending.
+     - DIN is valid only from the rise of LOAD to 0.3 ns after the capture edge, the reference starts from
+       zero states and the specified seed, and a third flip-flop gives the clocked logic the synchronised
+       request.
+     - tests/faults/rtl_late_capture.patch and tests/faults/rtl_other_seed.patch, [[fault]] entries that
+       must fail spec:rtl_bench (170,264 and 6,535 failures in make rtl-bench).
    * - W10
      - The output driver keeps 52.9 uA at ss_cold and -10 C, 1.5 times the 35 uA load at 0.7 V.
      - moderate
-     - not made yet
-     - not yet run (driver current in buffer_ac), listed as pending.
+     - 140 uA output source.
+     - buffer_ac prints driver_ua, project row buffer_driver (at least 70 uA) at every corner and both
+       temperature ends.
    * - W11
      - The buffer gives 8.1 uV rms in band at tt with its input on CH, against 4 uV, mostly 1/f noise of the
        tail bias coupled onto CH.
      - serious
-     - not made yet
-     - not yet run (buffer_noise), listed as pending.
+     - The pair's well moved from the tail to AVDD, a 640u/1u pair and a 32u/16u mirror.
+     - buffer_noise (.noise, an estimate), project row buffer_noise (at most 4 uV) at every corner and both
+       temperature ends.
    * - W12
      - The buffer's static transfer at ff_hot and 70 C bends below 0.4 V, 4.45 uV rss of harmonics on the
        test sine.
      - serious
-     - not made yet
-     - not yet run (buffer_dc), listed as pending.
+     - The body effect of the well on AVDD keeps the pair saturated at 0.3 V.
+     - buffer_dc, project row buffer_harmonics (at most 1.5 uV) at every corner and both temperature ends;
+       the swept transfer is written for the model.
    * - N1
      - At ss_cold the buffer can still settle after the presets and move the isolated CH by about 4 mV.
      - serious
-     - not made yet (a fixed wait before the presets)
-     - not yet run (wake from CH at 0.7 V at every corner), listed as pending.
+     - The logic keeps the switches open for one frame after a PD release before the presets.
+     - wake at every corner with CH at 0.7 V when power-down starts; the RTL testbench checks the wait.
    * - N2
      - In power-down an injector that turns off only on the mirrored current stays on against the clamp,
        about 1 uA at ff_hot.
      - serious
-     - not made yet
-     - not yet run, listed as pending.
+     - pd holds the injector's sense node at VSS.
+     - bias_startup prints the bias's own power-down current, project row bias_pd (at most 25 nA), and
+       pd_current at every corner.
    * - N4
      - At the planned run limits the rows and faults add to about 240 CPU minutes.
      - moderate

@@ -26,38 +26,79 @@ AVDD before DVDD
 ----------------
 
 benches/outside/avdd_first.sp ramps AVDD from 0 V to its corner value in 100 us with DVDD and every logic
-input at 0 V. Below about 0.7 V of AVDD the references forward-bias the n-wells of the PMOS switches, so
-VREFP delivers up to 100 uA into the unpowered AVDD rail at the start. From 40 us (1.3 V) on the figures are:
+input at 0 V, and is judged from the start of the ramp. The core has no PMOS switch halves, so no n-well
+takes current from VREFP. These are `signoff sim benches/outside/outside.toml avdd_first` on commit 1322dab
+(extracted core, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VREFP current
-     - VREFN current
+     - out of VREFP, largest
+     - into VREFP, largest
+     - into VREFN, largest
      - AVDD current at the end
      - pd_av at the end
      - Sum of switch gates, largest
    * - tt
-     - 0.17 nA
-     - 0.33 nA
-     - 0.09 nA
+     - 1.7 nA
+     - 2.6 nA
+     - 2.6 nA
+     - 1.7 nA
      - 3.3 V
-     - 0.30 V
+     - 0.46 V
    * - ss_cold
-     - 0.16 nA
-     - 0.31 nA
-     - 0.02 nA
+     - 2.4 nA
+     - 5.9 nA
+     - 5.7 nA
+     - 1.4 nA
      - 2.97 V
-     - 0.42 V
+     - 0.53 V
    * - ff_hot
-     - 0.21 nA
-     - 0.50 nA
-     - 5.0 nA
+     - 0.75 nA
+     - 0.72 nA
+     - 0.77 nA
+     - 6.1 nA
      - 3.63 V
-     - 0.22 V
+     - 0.31 V
 
-No switch closes and power-down stays asserted, so nothing flows from VREFP to VREFN.
+No switch closes and power-down stays asserted, so nothing flows from VREFP to VREFN. The first cut drew up
+to 99.9 uA from VREFP at the start of the ramp.
+
+DVDD removal
+------------
+
+benches/outside/dvdd_removal.sp converts with simple sources in place of the logic and takes DVDD from its
+value to 0 V between 2.2 us and 2.7 us, during a conversion. The detector is copied beside the circuit on
+its own supply meter to read its current. `signoff sim benches/outside/outside.toml dvdd_removal` on commit
+1322dab (extracted core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Detector current with DVDD up
+     - pd_av asserted after DVDD crosses half
+     - AVDD current after the removal
+     - Detector current after the removal
+   * - tt
+     - 15.2 nA
+     - 0.081 us
+     - 5.3 nA
+     - 1.2 nA
+   * - ss_cold
+     - 2.5 nA
+     - 0.245 us
+     - 4.7 nA
+     - 1.0 nA
+   * - ff_hot
+     - 39.1 nA
+     - 0.045 us
+     - 10.2 nA
+     - 1.4 nA
+
+After the removal pd_av sits at AVDD, every switch gate below 1 uV and VOUT within 0.04 mV of 0 V at every
+corner. The first cut kept its switch states and drew 140.7 uA from AVDD with DVDD gone.
 
 Timing slice at ss_cold
 -----------------------
@@ -109,16 +150,85 @@ slice, which holds only the preset, does not show them. Only trap at 1e-4 stays 
 about a tenth of the time, so the decks keep gear at 1e-4. No setting brings a convert run under 20 CPU
 minutes at every corner.
 
+Crossings of the corners
+------------------------
+
+`make crossings` runs each block's shortest benches (phase, bias_startup, buffer_ac, buffer_settle and
+ratio) once at five points that cross the corners' supply, temperature and passives, from
+benches/crossings/crossings.toml. Each point runs at its own temperature, with the nominal run and three
+mismatch samples (the ratio figure is the 3-sigma spread of those three). The figures below are the nominal
+runs of commit a2fe2ec (extracted core, other blocks schematic). Every row of signoff/hulda.toml that these
+benches carry was met at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Non-overlap
+     - Reference, start-up, overshoot
+     - Phase margin, GBW, driver current
+     - Settling
+     - Ratio error, 3 sigma of 3
+   * - ff, 2.97 V, 70 C, passives bcs
+     - 2.33 to 2.45 ns
+     - 6.19 uA, 0.157 us, 0.04%
+     - 106.3 deg, 17.1 MHz, 135 uA
+     - 0.285 us
+     - -0.040% to +0.065%
+   * - ss, 2.97 V, 70 C, passives wcs
+     - 3.22 to 3.58 ns
+     - 4.72 uA, 0.136 us, 0.05%
+     - 105.4 deg, 11.1 MHz, 101 uA
+     - 0.347 us
+     - -0.047% to +0.066%
+   * - ff, 3.63 V, -10 C, passives bcs
+     - 1.73 to 1.91 ns
+     - 5.59 uA, 0.098 us, 0.05%
+     - 96.5 deg, 25.0 MHz, 118 uA
+     - 0.276 us
+     - -0.036% to +0.060%
+   * - tt, 3.3 V, 25 C, passives wcs
+     - 2.53 to 2.78 ns
+     - 4.38 uA, 0.049 us, 1.51%
+     - 103.5 deg, 13.3 MHz, 92 uA
+     - 0.307 us
+     - -0.044% to +0.062%
+   * - tt, 3.3 V, 25 C, passives bcs
+     - 2.24 to 2.36 ns
+     - 5.83 uA, 0.127 us, 0.05%
+     - 102.8 deg, 20.2 MHz, 125 uA
+     - 0.279 us
+     - -0.037% to +0.063%
+
+The phase margin and GBW are the smallest over the three input levels. No block stopped working at these
+points, so no row was added to the configuration for them.
+
 Wake-up with the clock stopped
 ------------------------------
 
 benches/outside/wake_clock_stopped.sp is the wake deck with the SoC's clock gated by a kit AND cell two cycles
 after PD rises and restarted at the release, so the logic sees PD only through the asynchronous set of its
-synchroniser.
+synchroniser. `signoff sim benches/outside/outside.toml wake_clock_stopped` on commit a2fe2ec (extracted core,
+other blocks schematic):
 
-At tt the logic ran its nine preset cycles after the release and the output reached 100 uV of its final
-held value 1.46 us after it, as in the wake bench with the clock running. The power-down current was 0.26 nA
-(0.11 nA from AVDD, 0.14 nA from DVDD) with the clock stopped. The ss_cold and ff_hot corners were not run.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up
+     - Power-down current (AVDD, DVDD)
+   * - tt
+     - 4.37 us
+     - 38.1 nA (37.9, 0.17)
+   * - ss_cold
+     - 2.75 us
+     - 25.8 nA (25.7, 0.01)
+   * - ff_hot
+     - 4.37 us
+     - 75.0 nA (65.4, 9.6)
+
+The logic ran its wait and its nine presets after the release at every corner, as in the wake bench with
+the clock running.
 
 Run times of make check
 -----------------------

@@ -17,8 +17,11 @@ capacitors are joined to a 16 pF hold capacitor for three clocks, and a unity-ga
   | hulda_ctrl (logic)   |-- rst share hold ->| hulda_phase |---->| hulda_ls x8 |-->| hulda_core |
   | sequencer, selector  |                    | phases, PD  |     | DVDD->AVDD  |   | C1 C2 CH   |
   +----------------------+        CLK ------->| header      |     +------+------+   +-----+------+
-                                                 PD --------------------+ pd_av          | ch
-                                             +------------+  ibias  +--v-----------+     |
+                                                 PD ---------------------+ pd_av         | ch
+                          +-----------+  DVDD lost                       |               |
+                          | hulda_det |----------------------------------+               |
+                          +-----------+                                  |               |
+                                             +------------+  ibias  +----v---------+     |
                                              | hulda_bias |-------->| hulda_buf    |<----+
                                              +------------+         | 2-stage      |---> VOUT
                                                                     +--------------+  10 pF || 20 kohm
@@ -82,10 +85,14 @@ yet, which `make check` prints.
 |---|---|
 | `make sim` | the whole circuit at typical, printing the held outputs |
 | `make check` | the tests, then `signoff run` on every configuration in signoff/, then the pending list |
-| `make outside` | the runs kept out of CI (charge residue, AVDD before DVDD, wake-up with the clock stopped) |
+| `make layout` | the core's GDS from layout/hulda_core.py, into build/gds/ |
+| `make outside` | the runs kept out of CI (charge residue, AVDD before DVDD, DVDD removal, wake-up with the clock stopped) |
+| `make crossings` | the block benches at supply, temperature and passive crossings of the corners, outside CI |
+| `make plots` | the datasheet pictures from the run folders of the last `make check`, with matplotlib |
 
-The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 PDK under
-$PDK_ROOT, Python 3 with numpy, scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
+The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python
+module ($PYTHON_EXE, or the klayout package from PyPI), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy,
+scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
 A whole `make check` takes about 21 minutes on eight cores and about 130 CPU minutes. The longest runs are the
 convert bench (18.5 to 20.7 minutes a corner) and the wake bench (14.2 to 15.8 minutes a corner).
 
@@ -97,7 +104,8 @@ convert bench (18.5 to 20.7 minutes a corner) and the wake bench (14.2 to 15.8 m
 | rtl/ | the control logic in SystemVerilog |
 | tb/ | SystemVerilog testbenches and the d_cosim wrapper |
 | benches/ | ngspice decks, benches/outside/ for runs kept out of CI |
+| layout/ | the core's layout script and its picture |
 | model/ | Python measurement code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (hulda.toml for the whole macro, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest, tests/faults/ for planted faults |
 | doc/ | design review, design notes |
