@@ -38,8 +38,9 @@ starts clock 0, one non-overlap gap before the reset closes.
 The logic changes its requests at the CLK falling edge. The phase generator passes charge and reset requests
 during phi1 and captures share and hold requests during phi1 for use in phi2, so a request never changes while
 a switch that it steers is closed. Inside the hold the hold gate stays closed across each CLK edge, because it
-is also driven while both the captured request and the next request are asserted. The requests must stay unchanged for 0.7 ns after the CLK falling edge at
-ss_cold, which the testbenches meet with a kit delay cell on each request.
+is also driven while both the captured request and the next request are asserted. Every request enters
+the phase generator through an rppd and MIM delay, so a request launched at the CLK falling edge is still
+seen as the old one until phi1 has fallen, and no hold margin is needed outside the macro.
 
 Mismatch shaping
 ----------------
@@ -184,14 +185,15 @@ middle of the left side. A grounded bus separates each bank's capacitor-node bus
 
 signoff/core.toml checks the drawing with the kit's KLayout deck (antennas and density not run), Magic and
 netgen for LVS, and a capacitance extraction, and every bench of signoff/hulda.toml simulates the extracted
-core. The area is 140,960 um2.
+core. The area is 142,195 um2, and the extracted C1 to C2 coupling is 2.2 fF.
 
 Characteristics
 ---------------
 
-All figures are schematic, from transistor-level ngspice runs with junction areas and estimated wire loads.
-They come from one `.ci/run` (make check, the signoff run of signoff/hulda.toml) on a clean clone of commit
-0f47901, which ended SIGNOFF OPEN.
+The core is drawn and every bench simulates its extracted netlist (capacitance only). The other blocks are
+schematic, with junction areas and estimated wire loads. The figures come from one `.ci/run` (make check) on
+a clean clone of commit 23e94d5, where signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF
+PASS.
 
 .. list-table::
    :header-rows: 1
@@ -202,47 +204,75 @@ They come from one `.ci/run` (make check, the signoff run of signoff/hulda.toml)
      - Status
    * - held-output error after the fit, eight judged words
      - at most 1 LSB
-     - 0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot
+     - 0.566 LSB at tt, 0.502 LSB at ss_cold, 0.634 LSB at ff_hot
      - met
    * - offset at mid-scale, untrimmed
      - reported
-     - -11.1 mV at tt, -7.9 mV at ss_cold, -15.4 mV at ff_hot
+     - -2.09 mV at tt, -1.42 mV at ss_cold, -2.92 mV at ff_hot
      - reported
    * - gain error, untrimmed
      - reported
-     - +0.49% at tt, +0.38% at ss_cold, +0.63% at ff_hot
+     - +0.071% at tt, +0.051% at ss_cold, +0.093% at ff_hot
      - reported
    * - active power at tt, 768 kS/s
      - at most 800 uW
-     - 564 uW (556 from AVDD, 8 from DVDD), without the logic
+     - 677 uW (670 from AVDD, 8 from DVDD), without the logic
      - met, logic pending
    * - wake-up to 100 uV of the final held output
      - at most 10 us
-     - 1.46 us at tt, 1.64 us at ss_cold, 1.82 us at ff_hot
+     - 4.37 us at tt, 2.75 us at ss_cold, 4.37 us at ff_hot
      - met
+   * - output peak after the PD release (project row)
+     - at most VREFP + 50 mV
+     - 0.736 V at tt, 0.787 V at ss_cold, 0.692 V at ff_hot
+     - not met at ss_cold, pending
    * - power-down current, both supplies
      - at most 200 nA
-     - 0.59 nA at tt, 0.37 nA at ss_cold, 8.5 nA at ff_hot
+     - 38.1 nA at tt, 25.8 nA at ss_cold, 75.1 nA at ff_hot
      - met
    * - buffer phase margin, -10 and 70 C
      - at least 60 degrees
-     - 65.9 degrees at worst (ff_hot, -10 C)
+     - 96.5 degrees at worst (ff_hot, -10 C)
      - met
    * - buffer settling to 50 uV
      - at most 0.6 us
-     - 0.214 us at worst (ss_cold, -10 C)
+     - 0.347 us at worst (ss_cold, 70 C)
      - met
+   * - buffer driver current at 0.7 V (project row)
+     - at least 70 uA
+     - 79.8 uA at worst (ss_cold, -10 C)
+     - met
+   * - buffer noise in band on CH, estimate from .noise (project row)
+     - at most 4 uV
+     - 3.28 uV at worst (ss_cold, 70 C)
+     - met
+   * - buffer harmonics of the test sine, static transfer (project row)
+     - at most 1.5 uV
+     - 0.128 uV at worst (ff_hot, 70 C)
+     - met
+   * - buffer input offset, 30 mismatch samples at tt (project row)
+     - reported
+     - -1.98 mV to +1.32 mV at 3 sigma
+     - reported
    * - bias current after a ramp and after PD
      - at least 1 uA
      - 3.98 uA at worst (ss_cold, -10 C)
      - met
+   * - bias start-up, overshoot, power-down current (project rows)
+     - 1 us, 5%, 25 nA
+     - 0.136 us, 0.063%, 0.062 nA at worst
+     - met
    * - C1/C2 ratio error, 30 mismatch samples at tt
      - within 0.3% at 3 sigma
-     - -0.057% to +0.060% at 3 sigma
-     - met on the schematic core
+     - -0.034% to +0.056% at 3 sigma, extracted core
+     - met
+   * - systematic ratio error of the drawn core, mismatch off (signoff/core.toml)
+     - within 0.05%
+     - +0.013% to +0.014% over the corners, extracted
+     - met
    * - non-overlap at the switch gates
      - 1.5 to 4 ns
-     - 1.93 to 3.55 ns
+     - 1.91 to 3.54 ns
      - met
    * - hold gate drive across the clock edges inside the hold
      - at least 90% of AVDD
@@ -270,10 +300,10 @@ Waveforms
 
 .. image:: convert_tt.png
 
-VOUT of the convert bench at tt over its nine words, from the make check run above (schematic). The first
-microseconds are the power-up and the preset.
+VOUT of the convert bench at tt over its nine words, from the make check run above (extracted core, other
+blocks schematic). The first microseconds are the power-up and the preset.
 
 .. image:: wake_tt.png
 
-VOUT of the wake bench at tt, from the make check run above (schematic): code 4095, 5 us of power-down with
-the output released, then the preset and mid-scale conversions.
+VOUT of the wake bench at tt, from the make check run above (extracted core, other blocks schematic): code
+4095, 2 us of power-down with the output released, then the wait, the preset and mid-scale conversions.

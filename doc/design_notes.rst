@@ -317,7 +317,8 @@ three corners, both temperature ends and inputs of 0.3, 0.5 and 0.7 V.
 About 1.4 uV of the 3.34 uV at ff_hot and 70 C is the shot noise of the drain junction leakage of the PMOS
 halves of the two hold switches, which integrates on the floating CH (0.2 uV at 25 C). .noise lets it grow
 below 1 kHz as though CH were never refreshed, while the real hold refreshes CH every frame, so the figure
-overstates it. It is kept in the figure. The rppd resistor of the bias makes noise in .noise (0.56 uV of
+overstates it. It is kept in the figure. The drawn core has no PMOS halves, and make check of commit 23e94d5
+gave 2.58 to 3.28 uV over the corners and temperature ends with the extracted core. The rppd resistor of the bias makes noise in .noise (0.56 uV of
 thermal and 0.08 uV of 1/f noise at the output of the first buffer at tt), and the bench runs with the default sparse
 solver, because KLU breaks .noise.
 

@@ -21,7 +21,9 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - The output driver keeps at least twice the load current at 0.7 V at ss_cold, with 50 dB or more
        in the first stage. The buffer is budgeted at 450 uW.
-     - buffer_ac at 0.3, 0.5 and 0.7 V, every corner, -10 and 70 C (65.9 degrees at worst, schematic).
+     - buffer_ac at 0.3, 0.5 and 0.7 V, every corner, -10 and 70 C (96.5 degrees at worst, make check of
+       commit 23e94d5), with the driver current printed (W10). The buffer now draws about 166 uA at tt,
+       over its 450 uW budget, and the active power is 677 uW without the logic.
        buffer_dc sweeps the static transfer into 20 kohm and writes it for the model, which is not built
        yet.
    * - R2
@@ -145,19 +147,20 @@ reading and N1 to N5 from a second reading of the changed plan.
      - serious
      - The hold and share requests stay asserted through clocks 13 to 15, and the phase generator keeps the
        hold gate closed across the clock edges inside the hold (latched request and the next request).
-     - convert_tt and convert (0.037 LSB at tt, 0.047 LSB at ss_cold, 0.037 LSB at ff_hot, schematic,
+     - convert_tt and convert, met at every corner in make check of commit 23e94d5 (0.566 LSB at tt,
+       0.502 LSB at ss_cold, 0.634 LSB at ff_hot, extracted core). The extracted core's 2.7 fF between CH
+       and each capacitor node takes most of the margin that the schematic core left (0.037 to 0.047 LSB in
        make check of commit 0f47901). Project row hold_closed on the phase bench: 100% of AVDD at every
-       corner in that run, 0% with the old phase generator (`signoff sim` at tt).
+       corner, 0% with the old phase generator.
    * - W2
      - One whole-circuit run took about 100 CPU minutes and make check 98.5 of CI's 120 minutes.
      - serious
-     - The convert deck takes nine words, one warm-up word and eight judged, and runs to 14.9 us instead of
-       25.5 us. Trap integration, a shorter wake deck and leaner shifters and phase generator are not made
-       yet.
-     - per-run times of make check of commit 0f47901: 20.8 minutes in all, 128.6 CPU minutes, convert 18.5
-       to 20.7 minutes a corner, wake 14.2 to 15.8. report.json gives only the spec check's 1240 s, so the
-       per-run times are read from the run folders' file times. Convert at ss_cold is still over 20
-       minutes.
+     - The convert deck takes nine words, one warm-up word and eight judged, and runs to 14.9 us. The wake
+       deck runs 13.9 us. The shifters have 13 transistors instead of 17 and the phase generator 65 instead
+       of 107. Gear at reltol 1e-4 is kept, because no other setting stayed within 10 uV (Runs outside CI).
+     - make check of commit 23e94d5: 17.8 minutes in all, 124.9 CPU minutes. convert 17.0 to 17.3 minutes a
+       corner, wake 13.5, read from the run folders' file times, because report.json gives only the spec
+       check's 1040 s. The wake deck is 1.9 us longer than the 12 us aim, listed as pending.
    * - W3, N3
      - At PD release VOUT jumps to 1.59 V and AVDD draws 4 mA. The start-up injector stays on, and the
        output source floods the load with the driver gate clamped low.

@@ -233,9 +233,10 @@ the clock running.
 Run times of make check
 -----------------------
 
-One `.ci/run` on a clean clone of commit 0f47901, with an empty HOME, took 20.8 minutes on eight cores and
-128.6 CPU minutes, and ended SIGNOFF OPEN. report.json gives the spec check as 1240 s and no time for each
-run, so the times below are the spans between each run folder's deck and its log.
+One `.ci/run` on a clean clone of commit 23e94d5, with an empty HOME, took 17.8 minutes on eight cores and
+124.9 CPU minutes. signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS. report.json gives
+the spec check as 1040 s and no time for each run, so the times below are the spans between each run
+folder's deck and its log, with the runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +246,21 @@ run, so the times below are the spans between each run folder's deck and its log
      - ss_cold
      - ff_hot
    * - convert
-     - 19.4 min
-     - 20.7 min
-     - 18.5 min
+     - 17.1 min
+     - 17.3 min
+     - 17.0 min
    * - wake
-     - 15.1 min
-     - 15.8 min
-     - 14.2 min
+     - 13.5 min
+     - 13.5 min
+     - 13.5 min
    * - phase
-     - 2.1 min
-     - 2.2 min
-     - 2.1 min
+     - 1.6 min
+     - 1.6 min
+     - 1.8 min
    * - buffer_settle, each temperature end
-     - 1.4 to 1.5 min
-     - 1.4 to 1.6 min
-     - 1.4 to 1.5 min
+     - 2.0 to 2.1 min
+     - 1.8 to 2.1 min
+     - 1.7 to 2.3 min
 
-The 30 ratio samples took about 21 s each.
+The 30 ratio samples took about 24 s each and the 30 buffer offset samples about 5 s each. The other block
+benches take a few seconds a run.

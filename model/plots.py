@@ -31,9 +31,9 @@ def plot_wave(path, columns, title, output, window=None):
 def main(convert_run, wake_run, doc_folder):
     doc = Path(doc_folder)
     plot_wave(Path(convert_run) / "convert_wave.txt", 3,
-              "convert at tt, extracted core, other blocks schematic: VOUT over the words", doc / "convert_tt.png")
+              "convert at tt, extracted core: VOUT over the nine words", doc / "convert_tt.png")
     plot_wave(Path(wake_run) / "wake_wave.txt", 3,
-              "wake at tt, extracted core, other blocks schematic: 4095, 2 us of power-down, mid-scale", doc / "wake_tt.png")
+              "wake at tt, extracted core: 4095, 2 us of power-down, mid-scale", doc / "wake_tt.png")
 
 
 if __name__ == "__main__":
