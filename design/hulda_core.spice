@@ -32,7 +32,7 @@ xchh ch vss cap_cmim w=36.5u l=36.5u
 * nmos alone, because a pmos half has under 0.7 V of vsg at the references and
 * forward-biases its n-well from vrefp while avdd is still low
 * half-size dummies on the capacitor side take back the channel charge
-* 129 ohm charge path with the 50 ohm source at ss 2.97 V 70 C, tau 2.3 ns on 17.6 pF
+* 32 um, so one phi1 through the 50 ohm source leaves a residue below 2e-6 at ss 2.97 V 70 C with cap wcs
 xn_c1p vrefp c1p n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u
 xnd_c1p n1 c1pb n1 vss sg13_hv_nmos w=16u l=0.45u ng=4 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 xn_c1n vrefn c1n n1 vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35.0u

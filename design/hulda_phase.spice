@@ -14,6 +14,8 @@ XCSW vdd_sw vss cap_cmim w=30u l=30u
 * request delays
 * The logic changes its requests at the clk falling edge, before phi1 has fallen. Each request
 * reaches the gating and the latches through an rc, so the one it replaces is held past phi1.
+* 16 kohm of rppd into 0.2 pF, about 3 ns, so a new request reaches 30% of dvdd only 1.26 ns
+* after phi1 has fallen at ss_cold, and still settles early in the 40 ns half clock
 XR_c1p c1p c1p_d vss rppd w=0.5u l=32u b=0
 XC_c1p c1p_d vss cap_cmim w=12u l=12u
 XR_c1n c1n c1n_d vss rppd w=0.5u l=32u b=0
@@ -76,14 +78,14 @@ XPP2B phi2b phi2 vdd_sw vdd_sw sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p 
 * gap delays
 * sets most of the gap, because rppd and cmim spread less over the corners than gate delay
 XR1 phi1b phi1r vss rppd w=0.5u l=30u b=0
-XC1 phi1r vss cap_cmim w=8u l=8u
+XC1 phi1r vss cap_cmim w=8u l=8u ; 96 fF on 15 kohm, about 1.5 ns of the gap
 * restores the rc edge
 XND1 phi1d phi1r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * restores the rc edge
 XPD1 phi1d phi1r vdd_sw vdd_sw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * shorter than xr1, because two more gates lie between phi2 and a phi1 switch than the other way
 XR2 phi2b phi2r vss rppd w=0.5u l=20u b=0
-XC2 phi2r vss cap_cmim w=8u l=8u
+XC2 phi2r vss cap_cmim w=8u l=8u ; 96 fF on 10 kohm, about 1 ns of the gap
 * restores the rc edge
 XND2 phi2d phi2r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * restores the rc edge

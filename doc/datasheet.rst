@@ -141,8 +141,8 @@ Blocks
      - AVDD
      - C1, C2 and CH of eight 2 pF cap_cmim units each. Charge, share, reset and hold switches are
        thick-oxide 32 um NMOS devices with half-size NMOS dummies, one reset and one hold switch on each node,
-       and the hold switches have dummies on CH as well. The charge path is 129 ohm with the 50 ohm source at
-       ss, 2.97 V, 70 C. The core is drawn (see Layout).
+       and the hold switches have dummies on CH as well. One phi1 at ss, 2.97 V, 70 C with cap wcs leaves a
+       charge residue below 2e-6 against e^-11 (Runs outside CI). The core is drawn (see Layout).
    * - hulda_ls
      - DVDD, AVDD
      - latching level shifter with both output polarities, eight in all, 13 transistors each. It draws no
@@ -159,7 +159,8 @@ Blocks
    * - hulda_det
      - AVDD
      - DVDD-presence detector, a diode-starved pull-up against an NMOS gated by DVDD, which forces the
-       power-down shifter when DVDD falls below about 0.7 to 0.87 V. It draws 15 nA at tt and 39 nA at ff_hot.
+       power-down shifter when DVDD falls below about 0.7 to 0.87 V (block deck used while sizing). It draws
+       15 nA at tt and 39 nA at ff_hot (DVDD-removal run, Runs outside CI).
    * - hulda_buf
      - AVDD
      - PMOS-input two-stage Miller amplifier in unity gain. The 640u/1u input pair has its well on AVDD, the
@@ -290,6 +291,9 @@ PASS.
      - see the specification
      - the flow script is not built yet
      - pending
+
+The power-down current is the mean over the last 1 us of a 2 us power-down, where the AVDD current is still
+falling: over the last 0.25 us it is 24.7 nA at tt, 12.3 nA at ss_cold and 52.6 nA at ff_hot (same run).
 
 The wake-up figure judges the output between hold edges, because VOUT moves for a short time at every hold
 edge while CH joins C1 and C2. signoff/pending lists what is not met or not built, and the Design notes keep

@@ -250,8 +250,8 @@ VREFP as long as AVDD is below about 0.7 V. The AVDD-first run drew up to 99.9 u
 the ramp. The switches are now NMOS alone with their NMOS dummies, so the core has no n-well. The
 AVDD-first run, now judged from its start, draws at most 2.7 nA from VREFP at tt, 4.1 nA at ss_cold and
 0.72 nA at ff_hot (`signoff sim benches/outside/outside.toml avdd_first`, schematic core, commit fdf6289).
-The charge residue at ss, 2.97 V and 70 C with cap wcs stays at 2.5e-7, so the PMOS halves added nothing to
-the charge path.
+The charge residue at ss, 2.97 V and 70 C with cap wcs still reads below the run's resolution of about 2e-6,
+so the PMOS halves added nothing to the charge path.
 
 Reference of the RTL testbench
 ------------------------------

@@ -58,7 +58,7 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - Charge path at most 140 ohm at that point, giving 14 time constants. The model takes the residue
        from a block deck.
-     - charge residue run at ss, 2.97 V, 70 C, 2.5e-7 against e^-11 (Runs outside CI).
+     - charge residue run at ss, 2.97 V, 70 C, below 2e-6 against e^-11, the resolution of the run (Runs outside CI).
    * - R7
      - About 38 lv gates on DVDD leak 150 to 225 nA at 70 C in power-down against 200 nA for everything.
      - serious

@@ -22,6 +22,12 @@ shifter and compares the C1 node at the end of a phi1 (half a clock less two 2 n
      - 2.5e-7
      - e^-11 = 1.67e-5
 
+The run prints 2.5e-7, but that is below what the simulator resolves. At reltol 1e-6 ngspice resolves about
+0.7 uV at 0.7 V, about 2e-6 of the 0.4 V step, so the run shows the residue to lie below 2e-6, eight times
+under the limit. The deck ran at reltol 1e-5 before, which resolves only about the limit itself, and
+reltol 1e-7 stops with a timestep too small. `signoff sim benches/outside/outside.toml charge_residue
+--corner ss_cold --at temp=70` on commit fba7e43 with the deck at reltol 1e-6 (extracted core).
+
 AVDD before DVDD
 ----------------
 

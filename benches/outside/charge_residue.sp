@@ -1,7 +1,9 @@
 hulda-dac charge residue of one phi1 on the c1 node
 .include design/hulda_core.spice
 .include design/hulda_ls.spice
-.options reltol=1e-5 vntol=1e-8
+.options reltol=1e-6 vntol=1e-9
+* 0.7 uV at 0.7 V is about 2e-6 of the step, ten times finer than e^-11; 1e-5 resolved only about the
+* limit itself, and 1e-7 stops on a timestep too small
 
 * supplies ramp up so the latches start from a defined state
 vavdd avdd 0 pwl(0 0 100n {vdd})
