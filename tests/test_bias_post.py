@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.bias_post import startup
-from model.measure import MeasurementError
+from measure.bias_post import startup
+from measure.measure import MeasurementError
 
 FINAL = 5e-6
 TAU = 30e-9

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model import buffer_dc_post
-from model.buffer_dc_post import SINE_MID, SINE_PEAK, harmonics_rss
-from model.measure import MeasurementError
+from measure import buffer_dc_post
+from measure.buffer_dc_post import SINE_MID, SINE_PEAK, harmonics_rss
+from measure.measure import MeasurementError
 
 LEVEL = np.linspace(0.3, 0.7, 401)
 

@@ -1,7 +1,7 @@
 import pytest
 
-from model.coupling import cell_capacitors, node_figures
-from model.measure import MeasurementError
+from measure.coupling import cell_capacitors, node_figures
+from measure.measure import MeasurementError
 
 NETLIST = """* extracted
 .subckt other n1 n2

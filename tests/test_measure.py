@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import (
+from measure.measure import (
     LSB,
     MeasurementError,
     falling_edges,
@@ -13,9 +13,9 @@ from model.measure import (
     rising_edges,
     settle_time,
 )
-from model.offset_post import offset
-from model.settle_post import hold_step, measured_edges
-from model.wake_post import wake_time
+from measure.offset_post import offset
+from measure.settle_post import hold_step, measured_edges
+from measure.wake_post import wake_time
 
 CODES = [1, 4094, 0, 4095, 0, 2730, 1365, 3072]
 

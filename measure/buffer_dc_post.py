@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import VREFN, VREFP, MeasurementError, read_wrdata, run_dir, run_post
+from measure.measure import VREFN, VREFP, MeasurementError, read_wrdata, run_dir, run_post
 
 # 0.71 of half the reference span as the peak, 100.4 mV rms
 SINE_MID = (VREFP + VREFN) / 2

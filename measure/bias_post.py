@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, falling_edges, read_wrdata, rising_edges, run_dir, run_post, settle_time
+from measure.measure import MeasurementError, falling_edges, read_wrdata, rising_edges, run_dir, run_post, settle_time
 
 TOLERANCE = 0.03
 FINAL_WINDOW = 2e-6

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, read_wrdata, run_dir, run_post
+from measure.measure import MeasurementError, read_wrdata, run_dir, run_post
 
 INPUT = 0.5
 INPUT_TOLERANCE = 10e-3

@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from model.measure import MeasurementError, run_post
+from measure.measure import MeasurementError, run_post
 
 CELL = "hulda_core"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, read_wrdata, rising_edges, run_dir, run_post, settle_time, value_at
+from measure.measure import MeasurementError, read_wrdata, rising_edges, run_dir, run_post, settle_time, value_at
 
 TOLERANCE = 50e-6
 FRAME = 16 / 12.288e6

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import (
+from measure.measure import (
     MeasurementError,
     fit_held,
     glitch_area,

@@ -113,7 +113,8 @@ convert bench (about 17 minutes a corner) and the wake bench (about 13.5 minutes
 | tb/ | SystemVerilog testbenches and the d_cosim wrapper |
 | benches/ | ngspice decks, benches/outside/ for runs kept out of CI |
 | layout/ | the core's layout script and its picture |
-| model/ | Python measurement code |
+| measure/ | Python measurement code for the benches |
+| model/ | Python behavioural model |
 | signoff/ | the configurations (hulda.toml for the whole macro, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest, tests/faults/ for planted faults |
 | doc/ | design review, design notes |
