@@ -79,7 +79,7 @@ module hulda_ctrl (
                                  : 6'(high[1:0]) - 6'(signed'({1'b0, high[2], 2'b00}));
         high_sum += candidate[1] ? 6'(signed'({1'b0, high[1], 1'b0})) - 6'(high[0])
                                  : 6'(high[0]) - 6'(signed'({1'b0, high[1], 1'b0}));
-        high_sum += candidate[0] ? 6'(high[0]) : -6'(high[0]);
+        high_sum += candidate[0] ? 6'(high[0]) : -(6'(high[0]));
 
         case (candidate[0] + candidate[1] + candidate[2])
             2'd0: candidate_sum = {high_sum[4:0], 8'h00} + {4'b0000, word[7:0], 1'b0};
@@ -170,11 +170,11 @@ module hulda_ctrl (
 
     always @* begin
         if (result > 16'(FIRST_LIMIT)) first_next = 16'(FIRST_LIMIT);
-        else if (result < -16'(FIRST_LIMIT)) first_next = -16'(FIRST_LIMIT);
+        else if (result < -(16'(FIRST_LIMIT))) first_next = -(16'(FIRST_LIMIT));
         else first_next = result;
 
         if (result > 16'(SECOND_LIMIT)) second_next = SECOND_LIMIT;
-        else if (result < -16'(SECOND_LIMIT)) second_next = -SECOND_LIMIT;
+        else if (result < -(16'(SECOND_LIMIT))) second_next = -SECOND_LIMIT;
         else second_next = 15'(result);
     end
 
