@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim layout sim test check pending outside crossings plots clean
+.PHONY: all cosim layout flow sim test check pending outside crossings plots clean
 
 all: cosim
 
@@ -22,6 +22,19 @@ build/gds/hulda_core.gds: layout/hulda_core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/hulda_core.py $@
 
+FLOW_SOURCES := $(wildcard flow/*) $(RTL)
+
+# place and route once for each change, then read the reports
+# signoff may start the bench at several corners at once, so the flow runs under a lock.
+flow:
+	@mkdir -p build
+	@flock build/flow.lock $(MAKE) -s build/flow/routed.stamp
+	@$(PYTHON) -m measure.flow_report build/flow
+
+build/flow/routed.stamp: $(FLOW_SOURCES)
+	sh flow/run.sh
+	touch $@
+
 sim: cosim layout
 	signoff sim signoff/hulda.toml convert --corner tt
 
@@ -32,7 +45,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: cosim layout test
+check: cosim layout test flow
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \

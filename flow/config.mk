@@ -1,0 +1,31 @@
+CONFIG_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_DIR := $(abspath $(CONFIG_DIR)/..)
+
+export DESIGN_NAME = hulda_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/hulda_ctrl.sv
+export SDC_FILE = $(CONFIG_DIR)/constraint.sdc
+
+# timing at both Liberty ends
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# synthesis
+export ABC_AREA = 1
+
+# floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.60
+
+# The platform's tracks miss the cell grid of 0.48 by 0.42, which slows the router.
+export MAKE_TRACKS = $(CONFIG_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
+
+# Liberty's fanout limit of 8 holds for the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# no decap cells, which the stock flow would place after routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
