@@ -450,3 +450,17 @@ gain, offset and hold memory can't take. `signoff sim signoff/hulda.toml convert
 with that core. A grounded bus now runs between the two, and the hold bus starts at the first hold switch,
 which left 2.7 fF on each node, about the coupling that a drawn 32u switch has between its own source and
 drain.
+
+Negated casts in the logic's front end
+--------------------------------------
+
+The stock ORFS front end, Yosys's read_verilog -sv, stopped on the first pass of the logic with 'Static cast
+with zero or negative size' at the term -6'(high[0]) of the candidate sum: it does not read a minus in front
+of a size cast as a negation. Where the size stays positive it is worse. -16'(FIRST_LIMIT) in the loop
+saturation was read as +5716 without a message, so the first integral would have been clamped to +5716
+whenever its sum fell below that. Icarus and slang read both as the negation of the cast. An equivalence run
+in Yosys (equiv_make, equiv_simple and equiv_induct) of the earlier logic as read_slang reads it, against the
+logic with only the first term rewritten as read_verilog reads it, left 31 bits of first_next and second_next
+unproven. All four such terms are now written as -(N'(x)), and the same run then proves all 293 compared
+signals equal. `make rtl-bench` gives failures = 0 and unknown_outputs = 0 before and after the change. These
+are RTL figures, not schematic ones.
