@@ -1,0 +1,268 @@
+"""Charge sharing of the core, the hold and the buffer, from the block decks' parameters."""
+
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from numpy.polynomial import Polynomial
+
+from model.parameters import checked, read
+from model.selector import BITS, role_table
+
+# tables are taken around mid-scale, where the decks give the small-signal capacitances
+MID = 0.5
+PRESET_CYCLES = 9
+HOLD_CLOCKS = 3
+
+# the convert bench reads VOUT this long before the next hold edge
+READ_LEAD = 2e-9
+
+
+class Core(NamedTuple):
+    vrefp: float
+    vrefn: float
+    residue: float
+    coupling: float
+    capacitance: dict
+    charge: dict
+    step: dict
+    share_step: dict
+    reset_step: dict
+    hold_step: dict
+    share_gain: float
+
+
+class Conversion(NamedTuple):
+    shared: np.ndarray
+    hold: np.ndarray
+    ch: np.ndarray
+    held: np.ndarray
+    average: np.ndarray
+
+
+def fitted(curve, degree):
+    """Least-squares polynomial of a table in x = v - 0.5."""
+    return Polynomial.fit(curve[:, 0] - MID, curve[:, 1], min(degree, len(curve) - 1)).convert()
+
+
+def node_capacitance(curve, small_signal):
+    """C(v) of a node: the table's shape, set to the small-signal capacitance at 0.5 V."""
+    shape = fitted(curve, 3)
+    return small_signal + shape - shape(0.0)
+
+
+def build_core(params, capacitor_ratio, share_gain):
+    # c1_f and c2_f include the coupling to the other node, which the charge balance counts apart
+    coupling = params["coupling_f"]
+    ground = (params["c1_f"] + params["c2_f"]) / 2 - coupling
+    small_signal = {
+        "n1": 2 * ground * (1 + capacitor_ratio) / (2 + capacitor_ratio),
+        "n2": 2 * ground / (2 + capacitor_ratio),
+        "ch": params["ch_f"],
+    }
+    capacitance = {node: node_capacitance(params["junction"][node], small_signal[node]) for node in small_signal}
+    return Core(
+        vrefp=params["vrefp"],
+        vrefn=params["vrefn"],
+        residue=params["residue"],
+        coupling=coupling,
+        capacitance=capacitance,
+        charge={node: curve.integ() for node, curve in capacitance.items()},
+        step={switch: fitted(curve, 2) for switch, curve in params["step"].items()},
+        share_step={node: fitted(curve, 2) for node, curve in params["share_step"].items()},
+        reset_step=dict(params["reset_step"]),
+        hold_step={node: fitted(curve, 2) for node, curve in params["hold_step"].items()},
+        share_gain=share_gain,
+    )
+
+
+def charged(before, reference, step, residue):
+    """A node charged to its reference keeps the residue of its old distance and its switch's step."""
+    return reference + residue * (before - reference) + step(before - MID)
+
+
+def balanced(charge, capacitance, total, guess):
+    """Voltage at which a node group's charge Q(v) reaches total."""
+    v = np.array(guess, dtype=float)
+    for _ in range(4):
+        v = v - (charge(v - MID) - total) / capacitance(v - MID)
+    return v
+
+
+def shared(core, v1, v2, floating):
+    charge = core.charge["n1"] + core.charge["n2"]
+    capacitance = core.capacitance["n1"] + core.capacitance["n2"]
+    total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID)
+    v = balanced(charge, capacitance, total, (v1 + v2) / 2)
+    return floating + core.share_gain * (v - floating)
+
+
+def coupled(core, floating_node, floating, change):
+    """The floating node follows the charged one through the coupling capacitance."""
+    own = core.capacitance[floating_node](0.0)
+    return floating + core.coupling / (own + core.coupling) * change
+
+
+def shared_voltages(words, roles, core, nodes_before):
+    """Voltage of C1 and C2 at the end of each word's last share, which the hold then joins."""
+    words = np.asarray(words, dtype=int)
+    v1 = charged(nodes_before[0], core.vrefn, lambda x: core.reset_step["n1"], core.residue)
+    v2 = charged(nodes_before[1], core.vrefn, lambda x: core.reset_step["n2"], core.residue)
+    for k in range(BITS):
+        high = (words >> k & 1) == 1
+        first = roles[:, k] > 0
+        reference = np.where(high, core.vrefp, core.vrefn)
+        before = np.where(first, v1, v2)
+        step = np.select(
+            [first & high, first & ~high, ~first & high],
+            [core.step["c1p"](before - MID), core.step["c1n"](before - MID), core.step["c2p"](before - MID)],
+            core.step["c2n"](before - MID),
+        )
+        after = charged(before, reference, lambda x: step, core.residue)
+        floating = np.where(
+            first,
+            coupled(core, "n2", v2, after - before),
+            coupled(core, "n1", v1, after - before),
+        )
+        v1 = np.where(first, after, floating)
+        v2 = np.where(first, floating, after)
+        v = shared(core, v1, v2, floating)
+
+        # the share switch stays closed from the last share into the hold
+        if k < BITS - 1:
+            v1 = v + core.share_step["n1"](v - MID)
+            v2 = v + core.share_step["n2"](v - MID)
+    return v
+
+
+def horner(coefficients, x):
+    value = 0.0
+    for c in reversed(coefficients):
+        value = value * x + c
+    return value
+
+
+def hold_sequence(shared_v, core, start_ch):
+    """Hold voltage of each word: the charge of C1, C2 and CH, shared, with CH keeping the last held value."""
+    group = core.charge["n1"] + core.charge["n2"]
+    charge = list((group + core.charge["ch"]).coef)
+    capacitance = list((group + core.charge["ch"]).deriv().coef)
+    ch_charge = list(core.charge["ch"].coef)
+    ch_step = list(core.hold_step["ch"].coef)
+    group_charge = group(np.asarray(shared_v) - MID)
+
+    hold = np.empty(len(group_charge))
+    ch = np.empty(len(group_charge))
+    previous = start_ch - MID
+    for n, own in enumerate(group_charge):
+        total = own + horner(ch_charge, previous)
+        x = previous
+        for _ in range(4):
+            x -= (horner(charge, x) - total) / horner(capacitance, x)
+        hold[n] = x + MID
+        previous = x + horner(ch_step, x)
+        ch[n] = previous + MID
+    return hold, ch
+
+
+def preset(core, start):
+    """Nine cycles of C1 to VREFP and C2 to VREFN, shared with CH; returns CH, C1 and C2 voltages after."""
+    ch = v1 = v2 = float(start)
+    group = core.charge["n1"] + core.charge["n2"] + core.charge["ch"]
+    for _ in range(PRESET_CYCLES):
+        v1 = charged(v1, core.vrefp, core.step["c1p"], core.residue)
+        v2 = charged(v2, core.vrefn, core.step["c2n"], core.residue)
+        total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID) + core.charge["ch"](ch - MID)
+        y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3))
+        ch = y + core.hold_step["ch"](y - MID)
+        v1 = y + core.hold_step["n1"](y - MID)
+        v2 = y + core.hold_step["n2"](y - MID)
+    return ch, v1, v2
+
+
+def buffer_output(hold, ch, previous_ch, params):
+    """VOUT read just before the next hold edge, and VOUT's mean over the word."""
+    transfer = params["buffer_transfer"]
+    settle = params["buffer_settle"]
+    period = params["timing"]["clocks_per_word"] / params["timing"]["clock_hz"]
+    opening = HOLD_CLOCKS / params["timing"]["clock_hz"]
+    read = period - READ_LEAD
+
+    def through(v):
+        return np.interp(v, transfer[:, 0], transfer[:, 1])
+
+    def remaining(t):
+        return np.interp(t, settle[:, 0], settle[:, 1], left=1.0)
+
+    old, joined, final = through(previous_ch), through(hold), through(ch)
+    held = final + remaining(read) * (old - joined) + remaining(read - opening) * (joined - final)
+
+    # the settling up to the hold opening, then the glitch area against the held value
+    time = np.linspace(0.0, opening, 2001)
+    settle_area = np.trapezoid(remaining(time), time)
+    average = (joined * opening + settle_area * (old - joined) + held * (period - opening)
+               + params["glitch_area_vs"]) / period
+    return held, average
+
+
+def convert(words, roles, core, params, start_v):
+    """Held outputs of a word sequence from the presets, CH starting at start_v."""
+    words = np.asarray(words, dtype=int)
+    start_ch, start_1, start_2 = preset(core, start_v)
+
+    # the reset meets each node where the last hold left it, which needs the holds first
+    nodes = (np.full(len(words), start_1), np.full(len(words), start_2))
+    for _ in range(2):
+        v = shared_voltages(words, roles, core, nodes)
+        hold, ch = hold_sequence(v, core, start_ch)
+        nodes = (
+            np.concatenate([[start_1], (hold + core.hold_step["n1"](hold - MID))[:-1]]),
+            np.concatenate([[start_2], (hold + core.hold_step["n2"](hold - MID))[:-1]]),
+        )
+    previous_ch = np.concatenate([[start_ch], ch[:-1]])
+    held, average = buffer_output(hold, ch, previous_ch, params)
+    return Conversion(v, hold, ch, held, average)
+
+
+def ratio_bench(core):
+    """The ratio deck on the model: C1, then C2, charged to VREFP from VREFN and shared."""
+    shares = []
+    for first in (True, False):
+        v1 = core.vrefn + core.reset_step["n1"]
+        v2 = core.vrefn + core.reset_step["n2"]
+        before = v1 if first else v2
+        after = charged(before, core.vrefp, core.step["c1p" if first else "c2p"], core.residue)
+        if first:
+            v1, v2 = after, coupled(core, "n2", v2, after - before)
+        else:
+            v1, v2 = coupled(core, "n1", v1, after - before), after
+        v = shared(core, v1, v2, v2 if first else v1)
+        mean = v + (core.share_step["n1"](v - MID) + core.share_step["n2"](v - MID)) / 2
+        shares.append(mean - core.vrefn)
+    ratio = shares[0] / shares[1] - 1
+    share_error = (shares[0] + shares[1]) / (core.vrefp - core.vrefn) - 1
+    return ratio, share_error
+
+
+def core_model(params, ratio):
+    """The core set so that the model's own ratio deck gives `ratio` and the measured share error."""
+    capacitor_ratio, share_gain = ratio, 1.0
+    core = build_core(params, capacitor_ratio, share_gain)
+    for _ in range(4):
+        model_ratio, model_share = ratio_bench(core)
+        capacitor_ratio = (1 + capacitor_ratio) * (1 + ratio) / (1 + model_ratio) - 1
+        share_gain *= (1 + params["share_error"]) / (1 + model_share)
+        core = build_core(params, capacitor_ratio, share_gain)
+    return core
+
+
+def held_outputs(words, params, start_v, ratio=None):
+    """VOUT of each word as the convert bench reads it, from reset with CH at start_v.
+
+    params is the parameter file's path or its object. The first word is the one taken during the
+    presets. ratio is C1/C2 - 1 as the ratio deck measures it, the systematic one unless given.
+    """
+    params = read(params) if isinstance(params, (str, Path)) else checked(params)
+    ratio = params["ratio_systematic"] if ratio is None else ratio
+    roles = role_table(words)
+    return convert(words, roles, core_model(params, ratio), params, start_v).held

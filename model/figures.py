@@ -1,0 +1,81 @@
+"""The model's figures: SNDR of the test sine, kT/C noise, NTF peak and the shaping's harmonic suppression."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from model.conversion import convert, core_model
+from model.noise import ktc_noise_rms
+from model.selector import MIDSCALE, fixed_roles, ntf_peak_gain, role_table
+from model.spectrum import in_band
+
+# 0.71 of the span, 43 cycles prime to 32768 samples (1007.8 Hz)
+SINE_AMPLITUDE = 0.71
+RECORD = 32768
+CYCLES = 43
+LEAD_IN = 100
+LOW_LEVEL_CODES = 4
+RAIL_WORDS = 2000
+
+# CI admits ratio errors up to 0.3% beyond the systematic one
+RATIO_MISMATCH = 0.003
+
+
+class Run(NamedTuple):
+    words: np.ndarray
+    roles: np.ndarray
+    output: np.ndarray
+
+
+def sine_words(amplitude_codes, count=RECORD + LEAD_IN, cycles=CYCLES, length=RECORD):
+    n = np.arange(count) - (count - length)
+    value = MIDSCALE + amplitude_codes * np.sin(2 * np.pi * cycles * n / length)
+    return np.clip(np.floor(value + 0.5), 0, 4095).astype(int)
+
+
+def run(words, core, params, shaped=True):
+    roles = role_table(words) if shaped else fixed_roles(len(words))
+    conversion = convert(words, roles, core, params, (params["vrefp"] + params["vrefn"]) / 2)
+    return Run(words, roles, conversion.average[-RECORD:])
+
+
+def noise_power(roles, params):
+    ktc = ktc_noise_rms(roles, params["c1_f"], params["c2_f"], params["ch_f"], params["temp_c"])
+    buffer = params["buffer_noise_uv"] * 1e-6
+    return ktc, buffer, ktc**2 + buffer**2
+
+
+def figures(params):
+    """Figures as (name, value, note) in print order."""
+    ratio = params["ratio_systematic"] + RATIO_MISMATCH
+    core = core_model(params, ratio)
+    span_codes = SINE_AMPLITUDE * MIDSCALE
+    rows = [("share_gain_error", core.share_gain - 1,
+             "measured share error that the steps, coupling and C(V) leave unexplained, applied to every share")]
+
+    shaped = run(sine_words(span_codes), core, params)
+    ktc, buffer, noise = noise_power(shaped.roles, params)
+    clean = in_band(shaped.output, CYCLES)
+    noisy = in_band(shaped.output, CYCLES, extra_error_power=noise)
+    rows.append(("sndr_db", noisy.sndr_db, f"in band, test sine, ratio error {ratio * 100:.4f}%, noise estimate included"))
+    rows.append(("sndr_noiseless_db", clean.sndr_db, "the same record without kT/C and buffer noise"))
+    rows.append(("inband_error_uv", clean.error_rms * 1e6, "quantisation, shaped mismatch and distortion"))
+    rows.append(("ktc_noise_uv", ktc * 1e6, "estimate: sampled kT/C with the hold memory"))
+    rows.append(("buffer_noise_uv", buffer * 1e6, "estimate from .noise, as the parameter file gives it"))
+    rows.append(("ntf_peak_gain", ntf_peak_gain(), "from the loop filter as the logic rounds it"))
+
+    unshaped = in_band(run(sine_words(span_codes), core, params, shaped=False).output, CYCLES)
+    rows.append(("harmonic_unshaped_uv", unshaped.harmonic_rms * 1e6, f"harmonic {unshaped.harmonic_order}, C1 charged in every cycle"))
+    rows.append(("harmonic_shaped_uv", clean.harmonic_rms * 1e6, f"harmonic {clean.harmonic_order}, selector running"))
+    rows.append(("harmonic_suppression_db", 20 * np.log10(unshaped.harmonic_rms / clean.harmonic_rms), "largest harmonic without the loop less the largest with it"))
+
+    low = run(sine_words(LOW_LEVEL_CODES), core, params)
+    low_noisy = in_band(low.output, CYCLES, extra_error_power=noise)
+    low_clean = in_band(low.output, CYCLES)
+    rows.append(("lowlevel_sndr_db", low_noisy.sndr_db, f"sine of {LOW_LEVEL_CODES} LSB around mid-scale, noise estimate included"))
+    rows.append(("lowlevel_tone_uv", low_clean.tone_rms * 1e6, f"largest in-band tone of that sine, at {low_clean.tone_hz:.0f} Hz"))
+
+    rails = np.concatenate([np.zeros(RAIL_WORDS, int), np.full(RAIL_WORDS, 4095), sine_words(span_codes)])
+    rail = in_band(run(rails, core, params).output, CYCLES, extra_error_power=noise)
+    rows.append(("rail_sndr_db", rail.sndr_db, f"the test sine after {RAIL_WORDS} words at code 0 and {RAIL_WORDS} at 4095, judged from word {LEAD_IN}"))
+    return rows

@@ -1,0 +1,145 @@
+"""The model's parameter file, as the block decks write it."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+NODES = ("n1", "n2")
+SWITCHES = ("c1p", "c1n", "c2p", "c2n")
+
+# bounds that only a unit slip or a dead deck leaves
+CAPACITANCE_RANGE = (1e-12, 100e-12)
+STEP_BOUND = 50e-3
+CURVE_SPAN = (0.3, 0.7)
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def number(raw, key, low=-math.inf, high=math.inf):
+    value = raw.get(key) if isinstance(raw, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{key} is missing or not a number")
+    if not math.isfinite(value) or not low <= value <= high:
+        raise ParameterError(f"{key} = {value} lies outside {low:g} to {high:g}")
+    return float(value)
+
+
+def table(raw, key, points, value_bound, span=CURVE_SPAN):
+    """A [[x, y], ...] table with rising x that covers the span."""
+    value = raw.get(key) if isinstance(raw, dict) else None
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{key} is not a table of number pairs") from None
+    if array.ndim != 2 or array.shape[1] != 2:
+        raise ParameterError(f"{key} is missing or not a table of number pairs")
+    if len(array) < points:
+        raise ParameterError(f"{key} has {len(array)} points, {points} needed")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{key} holds values that are not finite")
+    if np.any(np.diff(array[:, 0]) <= 0):
+        raise ParameterError(f"{key} does not rise in its first column")
+    if span is not None and (array[0, 0] > span[0] + 1e-9 or array[-1, 0] < span[1] - 1e-9):
+        raise ParameterError(f"{key} runs from {array[0, 0]:g} to {array[-1, 0]:g}, not over {span[0]} to {span[1]}")
+    if np.any(np.abs(array[:, 1]) > value_bound):
+        raise ParameterError(f"{key} holds values beyond {value_bound:g}")
+    return array
+
+
+def checked(raw):
+    """The parameters with their tables as arrays; ParameterError names the first bad key."""
+    if not isinstance(raw, dict):
+        raise ParameterError("the parameter file does not hold one object")
+    params = {}
+    if raw.get("view") not in ("extracted", "schematic"):
+        raise ParameterError("view is missing or neither extracted nor schematic")
+    params["view"] = raw["view"]
+    if not isinstance(raw.get("corner"), str) or not raw["corner"]:
+        raise ParameterError("corner is missing")
+    params["corner"] = raw["corner"]
+    params["temp_c"] = number(raw, "temp_c", -55, 150)
+    params["vrefp"] = number(raw, "vrefp", 0.5, 1.0)
+    params["vrefn"] = number(raw, "vrefn", 0.0, 0.5)
+    for key in ("c1_f", "c2_f", "ch_f"):
+        params[key] = number(raw, key, *CAPACITANCE_RANGE)
+    params["ratio_systematic"] = number(raw, "ratio_systematic", -0.02, 0.02)
+    params["share_error"] = number(raw, "share_error", -0.02, 0.02)
+    params["coupling_f"] = number(raw, "coupling_f", 0.0, 1e-12)
+    params["residue"] = number(raw, "residue", 0.0, 0.1)
+
+    params["junction"] = grouped(raw, "junction", NODES + ("ch",), 5, CAPACITANCE_RANGE[1])
+    for name, curve in params["junction"].items():
+        if np.any(curve[:, 1] <= 0):
+            raise ParameterError(f"junction.{name} holds a capacitance that is not positive")
+    params["step"] = grouped(raw, "step", SWITCHES, 3, STEP_BOUND)
+    params["share_step"] = grouped(raw, "share_step", NODES, 2, STEP_BOUND)
+    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND)
+    reset = raw.get("reset_step")
+    if not isinstance(reset, dict):
+        raise ParameterError("reset_step is missing or not an object")
+    params["reset_step"] = {name: number(reset, name, -STEP_BOUND, STEP_BOUND) for name in NODES}
+
+    params["glitch_area_vs"] = number(raw, "glitch_area_vs", -1e-7, 1e-7)
+    params["buffer_transfer"] = table(raw, "buffer_transfer", 21, 1.0)
+    params["buffer_settle"] = table(raw, "buffer_settle", 2, 2.0, span=None)
+    if params["buffer_settle"][0, 0] < 0:
+        raise ParameterError("buffer_settle starts before the hold edge")
+    params["buffer_noise_uv"] = number(raw, "buffer_noise_uv", 0.0, 1000.0)
+
+    timing = raw.get("timing")
+    if not isinstance(timing, dict):
+        raise ParameterError("timing is missing or not an object")
+    params["timing"] = {
+        "clock_hz": number(timing, "clock_hz", 1e6, 1e8),
+        "clocks_per_word": number(timing, "clocks_per_word", 16, 16),
+    }
+    return params
+
+
+def grouped(raw, key, names, points, value_bound):
+    inner = raw.get(key)
+    if not isinstance(inner, dict):
+        raise ParameterError(f"{key} is missing or not an object")
+    curves = {}
+    for name in names:
+        try:
+            curves[name] = table(inner, name, points, value_bound)
+        except ParameterError as error:
+            raise ParameterError(f"{key}.{error}") from None
+    return curves
+
+
+def read(path):
+    """Checked parameters from a JSON file."""
+    path = Path(path)
+    try:
+        raw = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParameterError(f"{path} is missing") from None
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"{path} is not readable JSON: {error}") from None
+    return checked(raw)
+
+
+def described(params):
+    """One line for each parameter, as the model used it."""
+    lines = []
+    for key, value in params.items():
+        if isinstance(value, dict):
+            for name, inner in value.items():
+                lines.append(f"{key}.{name}: {format_value(inner)}")
+        else:
+            lines.append(f"{key}: {format_value(value)}")
+    return lines
+
+
+def format_value(value):
+    if isinstance(value, np.ndarray):
+        return " ".join(f"({x:.6g}, {y:.6g})" for x, y in value)
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    return str(value)

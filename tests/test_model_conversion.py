@@ -1,0 +1,276 @@
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import held_outputs
+from model.conversion import build_core, convert, core_model, ratio_bench, shared_voltages
+from model.noise import hold_filter_power, ktc_noise_rms, thermal
+from model.parameters import ParameterError, checked, read
+from model.selector import coefficient, fixed_roles, reached_sum, role_table
+
+EXAMPLE = Path("tests/cases/model_params_example.json")
+WORDS = [2048, 1, 4094, 0, 4095, 0, 2730, 1365, 3072]
+LSB = 0.4 / 4096
+
+
+def example():
+    return json.loads(EXAMPLE.read_text())
+
+
+def ideal():
+    raw = example()
+    for node, key in (("n1", "c1_f"), ("n2", "c2_f"), ("ch", "ch_f")):
+        raw["junction"][node] = [[v, raw[key]] for v, _ in raw["junction"][node]]
+    for group in ("step", "share_step", "hold_step"):
+        for name in raw[group]:
+            raw[group][name] = [[v, 0.0] for v, _ in raw[group][name]]
+    raw["reset_step"] = {"n1": 0.0, "n2": 0.0}
+    raw["buffer_transfer"] = [[v, v] for v, _ in raw["buffer_transfer"]]
+    raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
+    raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0, glitch_area_vs=0.0)
+    raw.update(c1_f=16e-12, c2_f=16e-12, ch_f=16e-12)
+    return raw
+
+
+def ideal_held(words, start, memory=1 / 3):
+    held, previous = [], 0.5 + (start - 0.5) / 3**9
+    for word in words:
+        previous = (1 - memory) * (0.3 + word * LSB) + memory * previous
+        held.append(previous)
+    return np.array(held)
+
+
+def test_ideal_core_follows_the_hold_memory_from_the_presets():
+    held = held_outputs(WORDS, ideal(), 0.7)
+    assert np.max(np.abs(held - ideal_held(WORDS, 0.7))) < 1e-12
+
+
+def test_presets_take_ch_from_the_rail_to_within_10_uv_of_midscale():
+    held = held_outputs([2048], ideal(), 0.7)
+    assert abs(held[0] - 0.5) < 10e-6 * 2 / 3 + 1e-12
+    assert abs(held[0] - 0.5) > 1e-6
+
+
+def test_hold_memory_comes_from_the_capacitances():
+    raw = ideal()
+    raw["ch_f"] = 32e-12
+    raw["junction"]["ch"] = [[v, 32e-12] for v, _ in raw["junction"]["ch"]]
+    held = held_outputs(WORDS, raw, 0.5)
+    assert np.max(np.abs(held - ideal_held(WORDS, 0.5, memory=0.5))) < 1e-5
+
+
+def test_ratio_error_with_fixed_roles_is_the_charge_sharing_recursion():
+    params = checked(ideal())
+    ratio = 0.003
+    share = (1 + ratio) / (2 + ratio)
+    words = np.array([1, 1365, 2730, 4094])
+    v = shared_voltages(words, fixed_roles(len(words)), core_model(params, ratio), (np.full(4, 0.3),) * 2)
+    for word, value in zip(words, v):
+        expected = 0.3
+        for k in range(12):
+            expected = share * (0.7 if word >> k & 1 else 0.3) + (1 - share) * expected
+        assert value == pytest.approx(expected, abs=1e-12)
+
+
+def test_ratio_error_follows_the_reached_sum_of_the_roles():
+    params = checked(ideal())
+    ratio = 0.003
+    words = np.random.default_rng(2).integers(0, 4096, 400)
+    roles = role_table(words)
+    v = shared_voltages(words, roles, core_model(params, ratio), (np.full(400, 0.3),) * 2)
+    error = v - (0.3 + words * LSB)
+    reached = np.array([reached_sum(int(w), int(sum(1 << k for k in range(12) if r[k] > 0))) for w, r in zip(words, roles)])
+    expected = ratio / 2 * 0.4 * reached / 4096
+    assert np.max(np.abs(error - expected)) < 0.02 * np.max(np.abs(expected))
+
+
+def test_coupling_shows_as_the_share_error_of_the_ratio_deck():
+    raw = ideal()
+    raw["coupling_f"] = 5e-15
+    core = build_core(checked(raw), 0.0, 1.0)
+    ratio, share_error = ratio_bench(core)
+    assert ratio == pytest.approx(0.0, abs=1e-12)
+    assert share_error == pytest.approx(5e-15 / 16e-12, rel=1e-6)
+
+
+def test_measured_share_error_is_taken_apart_from_what_the_model_explains():
+    raw = ideal()
+    raw["coupling_f"] = 5e-15
+    raw["share_error"] = 5e-15 / 16e-12
+    assert core_model(checked(raw), 0.0).share_gain == pytest.approx(1.0, abs=1e-9)
+    raw["share_error"] += 0.001
+    assert core_model(checked(raw), 0.0).share_gain == pytest.approx(1.001, rel=1e-5)
+
+
+def test_model_ratio_deck_gives_the_ratio_and_share_error_it_was_set_to():
+    params = read(EXAMPLE)
+    ratio, share_error = ratio_bench(core_model(params, params["ratio_systematic"] + 0.003))
+    assert ratio == pytest.approx(params["ratio_systematic"] + 0.003, abs=1e-9)
+    assert share_error == pytest.approx(params["share_error"], abs=1e-9)
+
+
+def test_buffer_offset_moves_every_held_output():
+    raw = ideal()
+    raw["buffer_transfer"] = [[v, v - 2e-3] for v, _ in raw["buffer_transfer"]]
+    held = held_outputs(WORDS, raw, 0.5)
+    assert np.max(np.abs(held - ideal_held(WORDS, 0.5) + 2e-3)) < 1e-12
+
+
+def test_hold_step_is_kept_by_the_hold_memory():
+    raw = ideal()
+    raw["hold_step"]["ch"] = [[v, -300e-6] for v, _ in raw["hold_step"]["ch"]]
+    held = held_outputs([3000] * 40, raw, 0.5)
+    assert held[-1] - (0.3 + 3000 * LSB) == pytest.approx(-300e-6 * 1.5, abs=1e-9)
+
+
+def test_slow_buffer_leaves_part_of_the_last_step():
+    raw = ideal()
+    raw["buffer_settle"] = [[0.0, 1.0], [2e-6, 0.01]]
+    held = held_outputs([0, 4095], raw, 0.5)
+    fast = ideal_held([0, 4095], 0.5)
+    remaining = np.interp(16 / 12.288e6 - 2e-9, [0, 2e-6], [1, 0.01])
+    assert held[1] == pytest.approx(fast[1] - remaining * (fast[1] - fast[0]), abs=1e-9)
+
+
+def test_junction_curvature_keeps_the_charge():
+    params = read(EXAMPLE)
+    core = build_core(params, 0.0, 1.0)
+    v = shared_voltages(np.array([2730]), fixed_roles(1), core, (np.full(1, 0.3),) * 2)
+    charge = core.charge["n1"] + core.charge["n2"]
+    assert abs(v[0] - (0.3 + 2730 * LSB)) < 2e-3
+    assert np.isfinite(charge(v[0] - 0.5))
+
+
+def test_held_outputs_of_the_convert_words_at_the_example():
+    held = held_outputs(WORDS, str(EXAMPLE), 0.5)
+    assert len(held) == len(WORDS)
+    assert np.max(np.abs(held - ideal_held(WORDS, 0.5))) < 5e-3
+
+
+def test_ktc_noise_of_equal_capacitors_is_the_recursion_in_closed_form():
+    c = 16e-12
+    kt = thermal(70)
+    rms = ktc_noise_rms(fixed_roles(10), c, c, c, 70)
+    assert rms**2 == pytest.approx(8 * kt / (9 * c) * hold_filter_power(1 / 3), rel=1e-9)
+    assert rms == pytest.approx(np.sqrt(2 * kt / c / 19.2), rel=0.03)
+
+
+def test_ktc_noise_at_cap_bcs_and_70_c():
+    assert ktc_noise_rms(fixed_roles(10), 14.4e-12, 14.4e-12, 14.4e-12, 70) * 1e6 == pytest.approx(5.83, abs=0.03)
+
+
+def test_ktc_noise_scales_with_temperature_and_capacitance():
+    hot = ktc_noise_rms(fixed_roles(10), 16e-12, 16e-12, 16e-12, 70)
+    cold = ktc_noise_rms(fixed_roles(10), 16e-12, 16e-12, 16e-12, -10)
+    large = ktc_noise_rms(fixed_roles(10), 32e-12, 32e-12, 32e-12, 70)
+    assert hot / cold == pytest.approx(np.sqrt(343.15 / 263.15), rel=1e-9)
+    assert hot / large == pytest.approx(np.sqrt(2), rel=1e-9)
+
+
+# parameter file
+
+def test_example_file_reads():
+    params = read(EXAMPLE)
+    assert params["c1_f"] == pytest.approx(16.05e-12)
+    assert params["step"]["c1p"].shape == (3, 2)
+
+
+@pytest.mark.parametrize("key", ["c1_f", "ch_f", "residue", "junction", "step", "share_step", "reset_step",
+                                 "hold_step", "buffer_transfer", "buffer_settle", "buffer_noise_uv", "timing",
+                                 "share_error", "coupling_f", "temp_c", "view"])
+def test_missing_key_fails(key):
+    raw = example()
+    del raw[key]
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+def test_missing_switch_step_fails():
+    raw = example()
+    del raw["step"]["c2n"]
+    with pytest.raises(ParameterError, match="step.c2n"):
+        checked(raw)
+
+
+def test_capacitance_in_picofarads_fails():
+    raw = example()
+    raw["c1_f"] = 16.05
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+@pytest.mark.parametrize("value", [0.0, None, "16p", float("nan"), True])
+def test_dead_or_unreadable_capacitance_fails(value):
+    raw = example()
+    raw["c2_f"] = value
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+def test_short_buffer_transfer_fails():
+    raw = example()
+    raw["buffer_transfer"] = raw["buffer_transfer"][:20]
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+def test_table_that_does_not_cover_the_span_fails():
+    raw = example()
+    raw["step"]["c1p"] = [[0.4, 1e-4], [0.5, 1e-4], [0.6, 1e-4]]
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+def test_table_out_of_order_fails():
+    raw = example()
+    raw["junction"]["n1"] = raw["junction"]["n1"][::-1]
+    with pytest.raises(ParameterError):
+        checked(raw)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "model_params.json"
+    path.write_text(EXAMPLE.read_text()[:200])
+    with pytest.raises(ParameterError):
+        read(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        read(tmp_path / "model_params.json")
+
+
+# the command
+
+def run_model(folder):
+    return subprocess.run([sys.executable, "-m", "model"], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_command_prints_the_figures(tmp_path):
+    (tmp_path / "model_params.json").write_text(EXAMPLE.read_text())
+    result = run_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    for name in ("sndr_db", "ktc_noise_uv", "ntf_peak_gain", "harmonic_suppression_db"):
+        assert np.isfinite(float(figures[name]))
+    assert 70 < float(figures["sndr_db"]) < 84
+    assert "parameter c1_f" in result.stdout
+
+
+def test_command_fails_without_its_parameter_file(tmp_path):
+    assert run_model(tmp_path).returncode != 0
+
+
+def test_command_fails_on_a_missing_parameter(tmp_path):
+    raw = example()
+    del raw["residue"]
+    (tmp_path / "model_params.json").write_text(json.dumps(raw))
+    result = run_model(tmp_path)
+    assert result.returncode != 0
+    assert "residue" in result.stderr
