@@ -34,48 +34,64 @@ def sine_words(amplitude_codes, count=RECORD + LEAD_IN, cycles=CYCLES, length=RE
 
 
 def run(words, core, params, shaped=True):
+    """Mean VOUT over each word of the last RECORD words, from reset at mid-scale."""
     roles = role_table(words) if shaped else fixed_roles(len(words))
     conversion = convert(words, roles, core, params, (params["vrefp"] + params["vrefn"]) / 2)
     return Run(words, roles, conversion.average[-RECORD:])
 
 
-def noise_power(roles, params):
+def noise_estimates(roles, params):
     ktc = ktc_noise_rms(roles, params["c1_f"], params["c2_f"], params["ch_f"], params["temp_c"])
-    buffer = params["buffer_noise_uv"] * 1e-6
-    return ktc, buffer, ktc**2 + buffer**2
+    return ktc, params["buffer_noise_uv"] * 1e-6
 
 
 def figures(params):
     """Figures as (name, value, note) in print order."""
     ratio = params["ratio_systematic"] + RATIO_MISMATCH
     core = core_model(params, ratio)
-    span_codes = SINE_AMPLITUDE * MIDSCALE
+    test_sine = sine_words(SINE_AMPLITUDE * MIDSCALE)
     rows = [("share_gain_error", core.share_gain - 1,
              "measured share error that the steps, coupling and C(V) leave unexplained, applied to every share")]
 
-    shaped = run(sine_words(span_codes), core, params)
-    ktc, buffer, noise = noise_power(shaped.roles, params)
+    # test sine
+    shaped = run(test_sine, core, params)
+    ktc, buffer = noise_estimates(shaped.roles, params)
+    noise = ktc**2 + buffer**2
     clean = in_band(shaped.output, CYCLES)
     noisy = in_band(shaped.output, CYCLES, extra_error_power=noise)
-    rows.append(("sndr_db", noisy.sndr_db, f"in band, test sine, ratio error {ratio * 100:.4f}%, noise estimate included"))
-    rows.append(("sndr_noiseless_db", clean.sndr_db, "the same record without kT/C and buffer noise"))
-    rows.append(("inband_error_uv", clean.error_rms * 1e6, "quantisation, shaped mismatch and distortion"))
-    rows.append(("ktc_noise_uv", ktc * 1e6, "estimate: sampled kT/C with the hold memory"))
-    rows.append(("buffer_noise_uv", buffer * 1e6, "estimate from .noise, as the parameter file gives it"))
-    rows.append(("ntf_peak_gain", ntf_peak_gain(), "from the loop filter as the logic rounds it"))
+    rows += [
+        ("sndr_db", noisy.sndr_db, f"test sine, ratio error {ratio * 100:.4f}%, noise estimates included"),
+        ("sndr_noiseless_db", clean.sndr_db, "the same record without kT/C and buffer noise"),
+        ("inband_error_uv", clean.error_rms * 1e6, "quantisation, shaped mismatch and distortion"),
+        ("ktc_noise_uv", ktc * 1e6, "estimate: sampled kT/C with the hold memory"),
+        ("buffer_noise_uv", buffer * 1e6, "estimate from .noise, as the parameter file gives it"),
+        ("ntf_peak_gain", ntf_peak_gain(), "from the loop filter as the logic rounds it"),
+    ]
 
-    unshaped = in_band(run(sine_words(span_codes), core, params, shaped=False).output, CYCLES)
-    rows.append(("harmonic_unshaped_uv", unshaped.harmonic_rms * 1e6, f"harmonic {unshaped.harmonic_order}, C1 charged in every cycle"))
-    rows.append(("harmonic_shaped_uv", clean.harmonic_rms * 1e6, f"harmonic {clean.harmonic_order}, selector running"))
-    rows.append(("harmonic_suppression_db", 20 * np.log10(unshaped.harmonic_rms / clean.harmonic_rms), "largest harmonic without the loop less the largest with it"))
+    # the same sine with the selector removed
+    unshaped = in_band(run(test_sine, core, params, shaped=False).output, CYCLES)
+    suppression = 20 * np.log10(unshaped.harmonic_rms / clean.harmonic_rms)
+    rows += [
+        ("harmonic_unshaped_uv", unshaped.harmonic_rms * 1e6,
+         f"harmonic {unshaped.harmonic_order}, C1 charged in every cycle"),
+        ("harmonic_shaped_uv", clean.harmonic_rms * 1e6, f"harmonic {clean.harmonic_order}, selector running"),
+        ("harmonic_suppression_db", suppression, "largest harmonic without the loop less the largest with it"),
+    ]
 
+    # low-level sine around mid-scale
     low = run(sine_words(LOW_LEVEL_CODES), core, params)
-    low_noisy = in_band(low.output, CYCLES, extra_error_power=noise)
     low_clean = in_band(low.output, CYCLES)
-    rows.append(("lowlevel_sndr_db", low_noisy.sndr_db, f"sine of {LOW_LEVEL_CODES} LSB around mid-scale, noise estimate included"))
-    rows.append(("lowlevel_tone_uv", low_clean.tone_rms * 1e6, f"largest in-band tone of that sine, at {low_clean.tone_hz:.0f} Hz"))
+    rows += [
+        ("lowlevel_sndr_db", in_band(low.output, CYCLES, extra_error_power=noise).sndr_db,
+         f"sine of {LOW_LEVEL_CODES} LSB around mid-scale, noise estimates included"),
+        ("lowlevel_tone_uv", low_clean.tone_rms * 1e6,
+         f"largest in-band tone of that sine, at {low_clean.tone_hz:.0f} Hz"),
+    ]
 
-    rails = np.concatenate([np.zeros(RAIL_WORDS, int), np.full(RAIL_WORDS, 4095), sine_words(span_codes)])
+    # rails, then the test sine
+    rails = np.concatenate([np.zeros(RAIL_WORDS, int), np.full(RAIL_WORDS, 4095), test_sine])
     rail = in_band(run(rails, core, params).output, CYCLES, extra_error_power=noise)
-    rows.append(("rail_sndr_db", rail.sndr_db, f"the test sine after {RAIL_WORDS} words at code 0 and {RAIL_WORDS} at 4095, judged from word {LEAD_IN}"))
+    rows.append(("rail_sndr_db", rail.sndr_db,
+                 f"test sine after {RAIL_WORDS} words at code 0 and {RAIL_WORDS} at 4095, "
+                 f"judged from word {LEAD_IN}"))
     return rows

@@ -47,7 +47,10 @@ def hold_filter_power(memory, rate=SAMPLE_RATE, band=BAND, points=20001):
 
 
 def ktc_noise_rms(roles, c1, c2, ch, temp_c, rate=SAMPLE_RATE, band=BAND):
-    """In-band kT/C noise at VOUT, V rms: each word's shared charge and the hold opening, through the hold memory."""
+    """In-band kT/C noise at VOUT in V rms.
+
+    Each word's shared charge and the hold opening pass through the hold memory.
+    """
     kt = thermal(temp_c)
     group = c1 + c2
     held_total = group + ch

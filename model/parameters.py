@@ -44,7 +44,8 @@ def table(raw, key, points, value_bound, span=CURVE_SPAN):
     if np.any(np.diff(array[:, 0]) <= 0):
         raise ParameterError(f"{key} does not rise in its first column")
     if span is not None and (array[0, 0] > span[0] + 1e-9 or array[-1, 0] < span[1] - 1e-9):
-        raise ParameterError(f"{key} runs from {array[0, 0]:g} to {array[-1, 0]:g}, not over {span[0]} to {span[1]}")
+        raise ParameterError(f"{key} runs from {array[0, 0]:g} to {array[-1, 0]:g}, "
+                             f"not over {span[0]} to {span[1]}")
     if np.any(np.abs(array[:, 1]) > value_bound):
         raise ParameterError(f"{key} holds values beyond {value_bound:g}")
     return array

@@ -1,4 +1,3 @@
-import copy
 import json
 import subprocess
 import sys
@@ -8,10 +7,10 @@ import numpy as np
 import pytest
 
 from model import held_outputs
-from model.conversion import build_core, convert, core_model, ratio_bench, shared_voltages
+from model.conversion import build_core, core_model, ratio_bench, shared_voltages
 from model.noise import hold_filter_power, ktc_noise_rms, thermal
 from model.parameters import ParameterError, checked, read
-from model.selector import coefficient, fixed_roles, reached_sum, role_table
+from model.selector import fixed_roles, reached_sum, role_table
 
 EXAMPLE = Path("tests/cases/model_params_example.json")
 WORDS = [2048, 1, 4094, 0, 4095, 0, 2730, 1365, 3072]
@@ -84,7 +83,8 @@ def test_ratio_error_follows_the_reached_sum_of_the_roles():
     roles = role_table(words)
     v = shared_voltages(words, roles, core_model(params, ratio), (np.full(400, 0.3),) * 2)
     error = v - (0.3 + words * LSB)
-    reached = np.array([reached_sum(int(w), int(sum(1 << k for k in range(12) if r[k] > 0))) for w, r in zip(words, roles)])
+    packed = [sum(1 << k for k in range(12) if r[k] > 0) for r in roles]
+    reached = np.array([reached_sum(int(word), own) for word, own in zip(words, packed)])
     expected = ratio / 2 * 0.4 * reached / 4096
     assert np.max(np.abs(error - expected)) < 0.02 * np.max(np.abs(expected))
 
@@ -248,8 +248,9 @@ def test_missing_file_fails(tmp_path):
 # the command
 
 def run_model(folder):
-    return subprocess.run([sys.executable, "-m", "model"], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True, timeout=300)
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, "-m", "model"], env=environment, capture_output=True, text=True,
+                          timeout=300)
 
 
 def test_command_prints_the_figures(tmp_path):
