@@ -78,7 +78,7 @@ def build_core(params, capacitor_ratio, share_gain):
 
 def charged(before, reference, step, residue):
     """A node charged to its reference keeps the residue of its old distance and its switch's step."""
-    return reference + residue * (before - reference) + step(before - MID)
+    return reference + residue * (before - reference) + step
 
 
 def balanced(charge, capacitance, total, guess):
@@ -94,6 +94,9 @@ def shared(core, v1, v2, floating):
     capacitance = core.capacitance["n1"] + core.capacitance["n2"]
     total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID)
     v = balanced(charge, capacitance, total, (v1 + v2) / 2)
+
+    # Share error left over by the steps, coupling and C(V) is taken as a gain on the floating node's
+    # move, the form that coupling through the open switches takes, which no role choice shapes.
     return floating + core.share_gain * (v - floating)
 
 
@@ -106,8 +109,8 @@ def coupled(core, floating_node, floating, change):
 def shared_voltages(words, roles, core, nodes_before):
     """Voltage of C1 and C2 at the end of each word's last share, which the hold then joins."""
     words = np.asarray(words, dtype=int)
-    v1 = charged(nodes_before[0], core.vrefn, lambda x: core.reset_step["n1"], core.residue)
-    v2 = charged(nodes_before[1], core.vrefn, lambda x: core.reset_step["n2"], core.residue)
+    v1 = charged(nodes_before[0], core.vrefn, core.reset_step["n1"], core.residue)
+    v2 = charged(nodes_before[1], core.vrefn, core.reset_step["n2"], core.residue)
     for k in range(BITS):
         high = (words >> k & 1) == 1
         first = roles[:, k] > 0
@@ -118,7 +121,7 @@ def shared_voltages(words, roles, core, nodes_before):
             [core.step["c1p"](before - MID), core.step["c1n"](before - MID), core.step["c2p"](before - MID)],
             core.step["c2n"](before - MID),
         )
-        after = charged(before, reference, lambda x: step, core.residue)
+        after = charged(before, reference, step, core.residue)
         floating = np.where(
             first,
             coupled(core, "n2", v2, after - before),
@@ -170,8 +173,8 @@ def preset(core, start):
     ch = v1 = v2 = float(start)
     group = core.charge["n1"] + core.charge["n2"] + core.charge["ch"]
     for _ in range(PRESET_CYCLES):
-        v1 = charged(v1, core.vrefp, core.step["c1p"], core.residue)
-        v2 = charged(v2, core.vrefn, core.step["c2n"], core.residue)
+        v1 = charged(v1, core.vrefp, core.step["c1p"](v1 - MID), core.residue)
+        v2 = charged(v2, core.vrefn, core.step["c2n"](v2 - MID), core.residue)
         total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID) + core.charge["ch"](ch - MID)
         y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3))
         ch = y + core.hold_step["ch"](y - MID)
@@ -231,7 +234,7 @@ def ratio_bench(core):
         v1 = core.vrefn + core.reset_step["n1"]
         v2 = core.vrefn + core.reset_step["n2"]
         before = v1 if first else v2
-        after = charged(before, core.vrefp, core.step["c1p" if first else "c2p"], core.residue)
+        after = charged(before, core.vrefp, core.step["c1p" if first else "c2p"](before - MID), core.residue)
         if first:
             v1, v2 = after, coupled(core, "n2", v2, after - before)
         else:
