@@ -140,6 +140,10 @@ XPA_hold hold_qb hold_q vdd_sw vdd_sw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad
 XNK_hold hold_q hold_qb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * weak, so that the request capacitor overrides it
 XPK_hold hold_q hold_qb vdd_sw vdd_sw sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The latches keep their state through power-down with phi1 held low, and a share or hold
+* latched just before it would close the switches for one phase after the release. pd clears both.
+XNC_share share_q pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNC_hold hold_q pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * share and hold gating
 * hold_n is low while the latched hold and either the clock-low window or the request is high,

@@ -370,8 +370,30 @@ against 0.14 to 0.20 us at tt before.
 With the reworked bias start-up in place, the whole-circuit wake bench (`signoff sim signoff/hulda.toml
 wake` on commit 1322dab, extracted core, other blocks schematic) peaked at 0.742 V at tt, 0.793 V at ss_cold
 and 0.692 V at ff_hot after the release, so ss_cold still misses VREFP + 50 mV by 43 mV. The driver gate
-still starts from the power-down clamp at VSS. A replica that holds it near its operating bias, as the plan
-asks, is not built yet, and the row stands in signoff/pending with the figure.
+still starts from the power-down clamp at VSS.
+
+A slice of the whole circuit that releases PD with CH at 0.7 V (extracted core, other blocks schematic, not
+kept in the project) showed why. The driver gate sits below its threshold while the output source lifts
+VOUT open-loop at about 6 V/us, and it is still 0.16 V short of its operating bias when VOUT reaches CH. With
+the bias running before the power-down, as in the wake bench, that slice peaked at 0.758 V at ss_cold.
+
+A first replica, one finger of the output source into a diode of 1/21 of the driver, tied to the driver gate
+from the release until a 0.5 pF node charged by 1.25 uA from the bias crosses an inverter, gave 0.746 V in
+the wake bench at ss_cold (`signoff sim signoff/hulda.toml wake --corner ss_cold`). Its 5 uA needs about
+0.6 us to charge the Miller capacitor to the driver's bias, so VOUT still dragged the gate up through it.
+The replica now takes a quarter of the output source, 35 uA, into a diode of 16 um against the driver's 60
+um, so the Miller capacitor is charged within 0.1 us and the driver sinks more than the source leaves for
+the load. VOUT then rises under the first stage's control and rests a few millivolts above CH until the
+replica is cut, about 0.8 us after the release at ss_cold. Its supply is cut with it, so it draws nothing
+once the buffer runs. With a diode of 20 um VOUT rested 30 mV above CH at ff_hot, and with 18 um 18 mV. The
+slice then peaked at 0.714 V at tt, 0.710 V at ss_cold and 0.720 V at ff_hot, within 8 mV of the final
+value. buffer_ac, buffer_settle and bias_startup at ss_cold kept their figures (`signoff sim
+signoff/hulda.toml BENCH --corner ss_cold`). The buffer has 8 more transistors.
+
+The same slice showed that a power-down which comes while share and hold are latched in hulda_phase
+closes both for one phase after the release, because phi1 is held low in power-down and the latches keep
+their state. At ff_hot that moved CH from 0.700 to 0.567 V. The presets repair CH before the first
+conversion, so no row saw it. PD now clears both latches, and CH kept 0.700 V in the same slice.
 
 Requests launched at the clock edge
 -----------------------------------
