@@ -75,7 +75,7 @@ crossings: layout
 # datasheet pictures from the run folders of the last make check; needs matplotlib
 plots: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/hulda_core.gds doc/core_layout.png
-	$(PYTHON) -m measure.plots build/signoff/hulda/spec/convert/tt build/signoff/hulda/spec/wake/tt doc
+	$(PYTHON) -m measure.plots build/signoff/hulda doc
 
 clean:
 	rm -rf build

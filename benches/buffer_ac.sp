@@ -47,6 +47,9 @@ foreach level 0.3 0.5 0.7
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   let dc_db = loop_db[0]
+  if $level = 0.5
+    wrdata buffer_loop.txt loop_db loop_deg
+  end
   echo dc_gain_db = $&dc_db
 
   * first fall through 0 dB, interpolated on log frequency

@@ -9,8 +9,6 @@ from measure.measure import (
     held_outputs,
     read_words,
     read_wrdata,
-    run_dir,
-    run_post,
     word_hold_edges,
 )
 
@@ -23,8 +21,8 @@ JUDGED = 8
 FRAME = 16 / 12.288e6
 
 
-def main():
-    folder = run_dir()
+def analyse(folder):
+    """Fit of the judged words' held outputs, with their glitch areas, from a run folder."""
     time, (vout, hold, _load) = read_wrdata(folder / "convert_wave.txt", 3)
     words = read_words(folder / "words.log")
     held = held_outputs(time, vout, hold, words, hold.max() / 2, FRAME)
@@ -45,10 +43,4 @@ def main():
     result["glitch_worst_nvs"] = float(areas[int(np.argmax(np.abs(areas)))] * 1e9)
     for code, value, error in zip(codes, values, result["residual_lsb"]):
         print(f"held code {code:4d}  {value:.6f} V  residual {error:+.3f} LSB")
-    for name in ("held_error_lsb", "offset_mv", "gain_error_pct", "hold_memory", "glitch_area_nvs",
-                 "glitch_worst_nvs"):
-        print(f"{name} = {result[name]:.6g}")
-
-
-if __name__ == "__main__":
-    run_post(main, "convert_post")
+    return result, codes, values

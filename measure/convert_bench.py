@@ -1,0 +1,149 @@
+"""The convert bench: the whole circuit on its words, then the model on the same words."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.convert_fit import JUDGED, WARMUP, analyse
+from measure.measure import MeasurementError, read_words, run_dir, run_post
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "convert.sp"
+LOGIC_POWER = ROOT / "build" / "flow" / "power.json"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_CELL_NAMES = ("sg13g2_buf_1",)
+
+# the whole circuit starts from the supplies' ramp, so CH starts at VSS
+START_V = 0.0
+POWER_NAMES = ("avdd_power_uw", "dvdd_power_uw", "active_power_uw")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def kit_cells(names, path=KIT_CELLS):
+    """The named subcircuits of the kit's cell netlist, as text."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+        if not match:
+            raise MeasurementError(f"{name} is not in {path}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+def deck_text(header, netlist, cells, body, root=ROOT):
+    """The bench deck with the run's corner, the cells of the run and the project's paths filled in."""
+    lines = body.splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}", cells]
+    for line in lines[1:]:
+        line = line.replace("$ROOT", str(root))
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
+            line = f".include {root / fields[1]}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def printed(log, names):
+    """Values that ngspice printed as `name = number`, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"{len(found)} lines of {name} in the simulator log, 1 expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise MeasurementError(f"{name} = {found[0]} is not a number") from error
+        if not np.isfinite(values[name]):
+            raise MeasurementError(f"{name} is not finite")
+    return values
+
+
+def logic_power(path=LOGIC_POWER):
+    """The routed logic's power at typical, which the simulation can't see."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; make flow writes it")
+    try:
+        power = float(json.loads(path.read_text())["power_uw"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path} gives no power_uw") from error
+    if not 0 < power < 10000:
+        raise MeasurementError(f"logic power {power} uW is not plausible")
+    return power
+
+
+def simulate(folder):
+    deck = folder / "convert_run.sp"
+    deck.write_text(deck_text(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                              kit_cells(KIT_CELL_NAMES), DECK.read_text()))
+    with open(folder / "convert_run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "convert_run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise MeasurementError(f"ngspice failed on {deck}, see convert_run.log")
+    return text
+
+
+def model_outputs(folder, codes):
+    """Held outputs of the model on the captured words, with its parameters from this corner."""
+    from model.conversion import held_outputs
+
+    params = folder / "model_params.json"
+    result = subprocess.run([sys.executable, "-m", "measure.model_params"], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "model_params.log").write_text(result.stdout)
+    if result.returncode != 0 or not params.is_file():
+        raise MeasurementError("the model's block decks failed, see model_params.log")
+    return held_outputs(codes, params, START_V)
+
+
+def agreement(transistor, model):
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or len(transistor) == 0:
+        raise MeasurementError("the model and the transistors give different word counts")
+    if np.ptp(model) < 0.2:
+        raise MeasurementError(f"model outputs span {np.ptp(model) * 1e3:.1f} mV, not a conversion")
+    return float(np.sqrt(np.mean((model - transistor) ** 2)))
+
+
+def main():
+    folder = run_dir()
+    log = simulate(folder)
+    power = printed(log, POWER_NAMES)
+    logic = logic_power()
+
+    result, codes, values = analyse(folder)
+    captured = [code for _, code in read_words(folder / "words.log")]
+    words = captured[:WARMUP + JUDGED + 1]
+    model_held = model_outputs(folder, words)[WARMUP:WARMUP + JUDGED]
+    rms = agreement(values, model_held)
+
+    for code, value, model_value in zip(codes, values, model_held):
+        print(f"held code {code:4d}  transistors {value:.6f} V  model {model_value:.6f} V  "
+              f"difference {(model_value - value) * 1e6:+.1f} uV")
+    print(f"analog_power_uw = {power['active_power_uw']:.6g}")
+    print(f"logic_power_uw = {logic:.6g}")
+    print(f"active_power_uw = {power['active_power_uw'] + logic:.6g}")
+    for name in ("held_error_lsb", "offset_mv", "gain_error_pct", "hold_memory", "glitch_area_nvs",
+                 "glitch_worst_nvs"):
+        print(f"{name} = {result[name]:.6g}")
+    print(f"agreement_rms_uv = {rms * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    run_post(main, "convert")

@@ -1,0 +1,77 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.convert_bench import agreement, deck_text, kit_cells, logic_power, printed
+from measure.measure import MeasurementError
+
+BODY = """convert title
+.include design/hulda_top.spice
+.include $ROOT/benches/whole_circuit.inc
+.model hulda_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hulda_cosim.vvp" "+convert"]
+.end
+"""
+
+
+def test_deck_keeps_title_and_fills_paths():
+    text = deck_text("/run/header.spice", "/run/cells.spice", "* cells", BODY, root=Path("/project"))
+    lines = text.splitlines()
+    assert lines[0] == "convert title"
+    assert lines[1] == ".include /run/header.spice"
+    assert lines[2] == ".include /run/cells.spice"
+    assert ".include /project/design/hulda_top.spice" in lines
+    assert ".include /project/benches/whole_circuit.inc" in lines
+    assert "$ROOT" not in text
+    assert '"/project/build/cosim/hulda_cosim.vvp"' in text
+
+
+def test_kit_cell_taken_whole(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends sg13g2_inv_1\n"
+                       ".subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS n\n.ends\n* end of subcircuit\n")
+    text = kit_cells(("sg13g2_buf_1",), netlist)
+    assert text.startswith(".subckt sg13g2_buf_1") and text.rstrip().endswith(".ends")
+    assert "inv_1" not in text
+    with pytest.raises(MeasurementError):
+        kit_cells(("sg13g2_buf_2",), netlist)
+    with pytest.raises(MeasurementError):
+        kit_cells(("sg13g2_buf_1",), tmp_path / "missing.spice")
+
+
+def test_printed_values():
+    log = "avdd_power_uw = 6.5e+02\ndvdd_power_uw          =  2.1e+01\n"
+    assert printed(log, ("avdd_power_uw", "dvdd_power_uw")) == {"avdd_power_uw": 650.0, "dvdd_power_uw": 21.0}
+
+
+@pytest.mark.parametrize("log", ["", "avdd_power_uw = nan-ish\n", "avdd_power_uw = nan\n", "avdd_power_uw = 1\navdd_power_uw = 2\n"])
+def test_printed_missing_twice_or_garbled(log):
+    with pytest.raises(MeasurementError):
+        printed(log, ("avdd_power_uw",))
+
+
+def test_logic_power(tmp_path):
+    path = tmp_path / "power.json"
+    path.write_text(json.dumps({"power_uw": 95.5}))
+    assert logic_power(path) == 95.5
+    for text in ("{}", "not json", json.dumps({"power_uw": 0})):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            logic_power(path)
+    with pytest.raises(MeasurementError):
+        logic_power(tmp_path / "missing.json")
+
+
+def test_agreement_known_answer():
+    transistor = np.linspace(0.3, 0.7, 8)
+    model = transistor + np.array([100e-6, -100e-6] * 4)
+    assert agreement(transistor, model) == pytest.approx(100e-6)
+
+
+def test_agreement_refuses_flat_model_and_count_mismatch():
+    transistor = np.linspace(0.3, 0.7, 8)
+    with pytest.raises(MeasurementError):
+        agreement(transistor, np.full(8, 0.5))
+    with pytest.raises(MeasurementError):
+        agreement(transistor, transistor[:7])
