@@ -10,7 +10,9 @@ export SDC_FILE = $(CONFIG_DIR)/constraint.sdc
 # timing at both Liberty ends
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+# The enable latches of the clock gates borrow on every path launched at their opening edge and
+# always read zero setup slack, so a margin above zero only makes the resizer grow their cones.
+export SETUP_SLACK_MARGIN = 0
 
 # synthesis
 export ABC_AREA = 1
@@ -26,6 +28,8 @@ export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
 # Liberty's fanout limit of 8 holds for the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# small buffers, as the clock edges at 12.288 MHz need no drive
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # no decap cells, which the stock flow would place after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -54,10 +54,13 @@ module hulda_ctrl (
 
     // word capture
     logic [11:0] word;
+    logic        word_clock;
 
-    always_ff @(posedge clk or posedge reset)
+    hulda_clock_gate word_gate (.clk, .enable(load), .gated(word_clock));
+
+    always_ff @(posedge word_clock or posedge reset)
         if (reset) word <= MIDSCALE;
-        else if (load) word <= din;
+        else word <= din;
 
     // candidate sums of the four msb cycles
     // With t(11) = +1 the sum splits into 256 times the same sum taken on
@@ -192,6 +195,7 @@ module hulda_ctrl (
 
     // sequencer and selector
     logic [3:0]  next_count;
+    logic        running;
     logic        preset;
     logic        preset_wrapped;
     logic        preset_next;
@@ -206,31 +210,53 @@ module hulda_ctrl (
     logic        charging;
 
     assign next_count = frame_count + 4'd1;
+    assign running = ~asleep & ~waiting;
     assign preset_next = preset & ~(next_count == 4'd0 & preset_wrapped);
     assign hold_midscale = frozen & (word == MIDSCALE);
     assign charging = next_count >= 4'd1 && next_count <= 4'd12;
     assign bit_value = word_converted[frame_count];
     assign bit_sign = frame_count[3] ? msb_sign[frame_count[1:0]] : ~(bit_value ^ lsb_sign);
 
+    // register clocks
+    // Each group of the loop state is clocked only at the counts that load it,
+    // through a gate on the inverted clock, so it still loads at the CLK
+    // falling edge.
+    logic clk_n;
+    logic accumulate_enable;
+    logic target_enable;
+    logic search_enable;
+    logic best_enable;
+    logic choice_enable;
+    logic loop_enable;
+    logic accumulate_clock;
+    logic target_clock;
+    logic search_clock;
+    logic best_clock;
+    logic choice_clock;
+    logic loop_clock;
+
+    assign clk_n = ~clk;
+    assign accumulate_enable = running & (frame_count <= 4'd2 || frame_count == 4'd12 || frame_count == 4'd13);
+    assign target_enable = running & frame_count == 4'd3;
+    assign search_enable = running & frame_count >= 4'd4 & frame_count <= 4'd11;
+    assign best_enable = search_enable & (frame_count == 4'd4 || error < best_error);
+    assign choice_enable = running & frame_count == 4'd12;
+    assign loop_enable = running & frame_count == 4'd14 & preset_wrapped & ~hold_midscale;
+
+    hulda_clock_gate accumulate_gate (.clk(clk_n), .enable(accumulate_enable), .gated(accumulate_clock));
+    hulda_clock_gate target_gate (.clk(clk_n), .enable(target_enable), .gated(target_clock));
+    hulda_clock_gate search_gate (.clk(clk_n), .enable(search_enable), .gated(search_clock));
+    hulda_clock_gate best_gate (.clk(clk_n), .enable(best_enable), .gated(best_clock));
+    hulda_clock_gate choice_gate (.clk(clk_n), .enable(choice_enable), .gated(choice_clock));
+    hulda_clock_gate loop_gate (.clk(clk_n), .enable(loop_enable), .gated(loop_clock));
+
+    // sequencer
     always_ff @(negedge clk or posedge reset) begin
         if (reset) begin
             frame_count <= 4'd13;
             preset <= 1'b1;
             preset_wrapped <= 1'b0;
             frozen <= 1'b1;
-            word_converted <= MIDSCALE;
-            msb_sign <= 4'b1111;
-            lsb_sign <= 1'b0;
-            best_choice <= 3'd0;
-            best_error <= 13'd0;
-            best_below <= 1'b0;
-            lsb_sum <= 9'd0;
-            accumulator <= 16'sd0;
-            target_magnitude <= 13'd0;
-            target_negative <= 1'b0;
-            first_integral <= 14'sd0;
-            second_integral <= 15'sd0;
-            lfsr <= LFSR_SEED;
             wait_count <= WAKE_FRAMES;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
         end else if (asleep) begin
@@ -247,6 +273,7 @@ module hulda_ctrl (
             frame_count <= next_count;
             preset <= preset_next;
             if (next_count == 4'd0) preset_wrapped <= 1'b1;
+            if (loop_enable) frozen <= 1'b0;
 
             load <= next_count == 4'd0;
             if (preset_next) begin
@@ -267,44 +294,85 @@ module hulda_ctrl (
                 share <= next_count != 4'd0;
                 hold <= next_count >= 4'd13;
             end
-
-            // target from the committed loop state
-            if (frame_count <= 4'd2) accumulator <= result;
-            if (frame_count == 4'd3) begin
-                target_magnitude <= 13'(result);
-                target_negative <= accumulator[15];
-            end
-
-            // candidate search, order 4 to 7 then 0 to 3
-            if (frame_count >= 4'd4 && frame_count <= 4'd11) begin
-                if (frame_count == 4'd4 || error < best_error) begin
-                    best_error <= error;
-                    best_choice <= frame_count[2:0];
-                    best_below <= result[15];
-                end
-                lsb_sum <= (frame_count == 4'd4 ? 9'd0 : lsb_sum) + 9'(lower_bits) + 9'(lower_one);
-            end
-
-            // choice for the next frame, after the last bit of this one
-            if (frame_count == 4'd12) begin
-                word_converted <= word;
-                msb_sign <= hold_midscale ? 4'b1111
-                          : {1'b1, best_choice} ^ {4{candidate_negative ^ target_negative}};
-                lsb_sign <= ~hold_midscale & lsb_positive;
-                accumulator <= result;
-            end
-
-            // loop update, committed at once so a power-down never leaves half of it
-            // The wrap flag keeps the first two preset clocks, which have no
-            // word yet, from committing a stale sum.
-            if (frame_count == 4'd13) accumulator <= first_next;
-            if (frame_count == 4'd14 && preset_wrapped && !hold_midscale) begin
-                frozen <= 1'b0;
-                first_integral <= 14'(accumulator);
-                second_integral <= second_next;
-                lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LFSR_TAPS : 16'h0000);
-            end
         end
     end
+
+    // target from the committed loop state
+    // The loop update's first half goes through the accumulator at count 13,
+    // so a power-down never leaves half of it.
+    always_ff @(posedge accumulate_clock or posedge reset)
+        if (reset) accumulator <= 16'sd0;
+        else if (frame_count == 4'd13) accumulator <= first_next;
+        else accumulator <= result;
+
+    always_ff @(posedge target_clock or posedge reset)
+        if (reset) begin
+            target_magnitude <= 13'd0;
+            target_negative <= 1'b0;
+        end else begin
+            target_magnitude <= 13'(result);
+            target_negative <= accumulator[15];
+        end
+
+    // candidate search, order 4 to 7 then 0 to 3
+    always_ff @(posedge search_clock or posedge reset)
+        if (reset) lsb_sum <= 9'd0;
+        else lsb_sum <= (frame_count == 4'd4 ? 9'd0 : lsb_sum) + 9'(lower_bits) + 9'(lower_one);
+
+    always_ff @(posedge best_clock or posedge reset)
+        if (reset) begin
+            best_error <= 13'd0;
+            best_choice <= 3'd0;
+            best_below <= 1'b0;
+        end else begin
+            best_error <= error;
+            best_choice <= frame_count[2:0];
+            best_below <= result[15];
+        end
+
+    // choice for the next frame, after the last bit of this one
+    always_ff @(posedge choice_clock or posedge reset)
+        if (reset) begin
+            word_converted <= MIDSCALE;
+            msb_sign <= 4'b1111;
+            lsb_sign <= 1'b0;
+        end else begin
+            word_converted <= word;
+            msb_sign <= hold_midscale ? 4'b1111
+                      : {1'b1, best_choice} ^ {4{candidate_negative ^ target_negative}};
+            lsb_sign <= ~hold_midscale & lsb_positive;
+        end
+
+    // loop update
+    // The wrap flag keeps the first two preset clocks, which have no word
+    // yet, from committing a stale sum.
+    always_ff @(posedge loop_clock or posedge reset)
+        if (reset) begin
+            first_integral <= 14'sd0;
+            second_integral <= 15'sd0;
+            lfsr <= LFSR_SEED;
+        end else begin
+            first_integral <= 14'(accumulator);
+            second_integral <= second_next;
+            lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LFSR_TAPS : 16'h0000);
+        end
+
+endmodule
+
+// rising-edge clock gate
+// The enable is held while CLK is high, so the gated clock can only rise
+// with CLK and never glitches.
+module hulda_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+    logic enable_held;
+
+    always_latch
+        if (!clk) enable_held = enable;
+
+    assign gated = clk & enable_held;
 
 endmodule
