@@ -228,12 +228,14 @@ module hulda_ctrl (
     logic best_enable;
     logic choice_enable;
     logic loop_enable;
+    logic state_enable;
     logic accumulate_clock;
     logic target_clock;
     logic search_clock;
     logic best_clock;
     logic choice_clock;
     logic loop_clock;
+    logic state_clock;
 
     assign clk_n = ~clk;
     assign accumulate_enable = running & (frame_count <= 4'd2 || frame_count == 4'd12 || frame_count == 4'd13);
@@ -242,6 +244,7 @@ module hulda_ctrl (
     assign best_enable = search_enable & (frame_count == 4'd4 || error < best_error);
     assign choice_enable = running & frame_count == 4'd12;
     assign loop_enable = running & frame_count == 4'd14 & preset_wrapped & ~hold_midscale;
+    assign state_enable = asleep | (waiting & next_count == 4'd13) | (running & (next_count == 4'd0 | loop_enable));
 
     hulda_clock_gate accumulate_gate (.clk(clk_n), .enable(accumulate_enable), .gated(accumulate_clock));
     hulda_clock_gate target_gate (.clk(clk_n), .enable(target_enable), .gated(target_clock));
@@ -249,50 +252,60 @@ module hulda_ctrl (
     hulda_clock_gate best_gate (.clk(clk_n), .enable(best_enable), .gated(best_clock));
     hulda_clock_gate choice_gate (.clk(clk_n), .enable(choice_enable), .gated(choice_clock));
     hulda_clock_gate loop_gate (.clk(clk_n), .enable(loop_enable), .gated(loop_clock));
+    hulda_clock_gate state_gate (.clk(clk_n), .enable(state_enable), .gated(state_clock));
+
+    // sequencer state, which changes only on a wrap, a wait or a loop update
+    always_ff @(posedge state_clock or posedge reset) begin
+        if (reset) begin
+            preset <= 1'b1;
+            preset_wrapped <= 1'b0;
+            frozen <= 1'b1;
+            wait_count <= WAKE_FRAMES;
+        end else if (asleep) begin
+            preset <= 1'b1;
+            preset_wrapped <= 1'b0;
+            frozen <= 1'b1;
+            wait_count <= 2'd0;
+        end else if (waiting) begin
+            wait_count <= wait_count + 2'd1;
+        end else begin
+            preset <= preset_next;
+            if (next_count == 4'd0) preset_wrapped <= 1'b1;
+            if (loop_enable) frozen <= 1'b0;
+        end
+    end
 
     // sequencer
     always_ff @(negedge clk or posedge reset) begin
         if (reset) begin
             frame_count <= 4'd13;
-            preset <= 1'b1;
-            preset_wrapped <= 1'b0;
-            frozen <= 1'b1;
-            wait_count <= WAKE_FRAMES;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
         end else if (asleep) begin
             frame_count <= 4'd13;
-            preset <= 1'b1;
-            preset_wrapped <= 1'b0;
-            frozen <= 1'b1;
-            wait_count <= 2'd0;
             {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
-        end else if (waiting) begin
-            frame_count <= next_count;
-            if (next_count == 4'd13) wait_count <= wait_count + 2'd1;
         end else begin
             frame_count <= next_count;
-            preset <= preset_next;
-            if (next_count == 4'd0) preset_wrapped <= 1'b1;
-            if (loop_enable) frozen <= 1'b0;
 
-            load <= next_count == 4'd0;
-            if (preset_next) begin
-                // mid-scale roles of the last cycle, both capacitors at once
-                c1p <= ~next_count[0];
-                c1n <= 1'b0;
-                c2p <= 1'b0;
-                c2n <= ~next_count[0];
-                rst <= 1'b0;
-                share <= next_count[0];
-                hold <= next_count[0];
-            end else begin
-                c1p <= charging & bit_sign & bit_value;
-                c1n <= charging & bit_sign & ~bit_value;
-                c2p <= charging & ~bit_sign & bit_value;
-                c2n <= charging & ~bit_sign & ~bit_value;
-                rst <= next_count == 4'd0;
-                share <= next_count != 4'd0;
-                hold <= next_count >= 4'd13;
+            if (!waiting) begin
+                load <= next_count == 4'd0;
+                if (preset_next) begin
+                    // mid-scale roles of the last cycle, both capacitors at once
+                    c1p <= ~next_count[0];
+                    c1n <= 1'b0;
+                    c2p <= 1'b0;
+                    c2n <= ~next_count[0];
+                    rst <= 1'b0;
+                    share <= next_count[0];
+                    hold <= next_count[0];
+                end else begin
+                    c1p <= charging & bit_sign & bit_value;
+                    c1n <= charging & bit_sign & ~bit_value;
+                    c2p <= charging & ~bit_sign & bit_value;
+                    c2n <= charging & ~bit_sign & ~bit_value;
+                    rst <= next_count == 4'd0;
+                    share <= next_count != 4'd0;
+                    hold <= next_count >= 4'd13;
+                end
             end
         end
     end
