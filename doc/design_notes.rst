@@ -464,3 +464,31 @@ logic with only the first term rewritten as read_verilog reads it, left 31 bits 
 unproven. All four such terms are now written as -(N'(x)), and the same run then proves all 293 compared
 signals equal. `make rtl-bench` gives failures = 0 and unknown_outputs = 0 before and after the change. These
 are RTL figures, not schematic ones.
+
+Clock gates in the logic
+------------------------
+
+The routed logic drew 229.6 uW at typical in `make flow`, 115 uW of it in the flip-flops and 82.5 uW in the
+clock network, against a share of at most 100 uW of the active power. Most registers load at one or a few
+of the 16 counts of a frame, yet all 152 were clocked at every edge. Each register group of the loop state
+(accumulator, target, candidate search, best candidate, choice, loop update) and the sequencer's slow state
+now has its own clock gate, a latch that is transparent while CLK is high and an AND gate on the inverted
+clock, so it still loads at the CLK falling edge. The word register has the same gate on CLK with LOAD as
+its enable. `make rtl-bench` gives failures = 0 and unknown_outputs = 0, and the flow's comparison of the
+routed netlist against the RTL passes.
+
+The first routed run with six gates and the word gate, `make flow`, gave 103.0 uW and 1172 cells. Two
+things held it up. The enable latches borrow on every path launched at their opening edge, so they always
+read zero setup slack, and the resizer, asked for a setup margin of 0.1 ns, kept growing their cones
+without effect; the real setup check is the clock gating check at the AND gate, which STA infers and which
+has more than 30 ns of slack at the slow corner. And the clock tree used 46 sg13g2_buf_8, 25.4 uW by the
+instance power report. With no setup margin and sg13g2_buf_2 as the only clock buffer, the same command gave
+85.9 uW and 1175 cells. A gate on the sequencer's slow state (preset, wrap flag, frozen flag, wake wait
+count), which changes only on a wrap, a wait step or a loop update, gave 81.9 uW and 1207 cells. A place
+density of 0.80 in place of 0.60 gave 81.95 uW and was dropped. These are routed-layout figures of the logic
+with the activity of the flow's conversion, not schematic ones.
+
+A shared inverted clock in the RTL does not remove the per-register inverters: Yosys folds the inversion
+back into the falling-edge registers, and the stock clock-tree step runs repair_clock_inverters, which gives
+each of them its own inverter again. The 29 clock inverters left read 1.8 uW together, so they were kept.
+Reported setup slack is now 0 ns at both corners for the same latch reason; hold slack stays positive.
