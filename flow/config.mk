@@ -28,8 +28,11 @@ export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
 # Liberty's fanout limit of 8 holds for the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-# small buffers, as the clock edges at 12.288 MHz need no drive
+# Small buffers, as the clock edges at 12.288 MHz need no drive. No dummy loads and no delay buffers:
+# the gates' latches and the registers need no balanced insertion delay, since STA checks each pair.
 export CTS_BUF_LIST = sg13g2_buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load -delay_buffer_derate 0
 
 # no decap cells, which the stock flow would place after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
