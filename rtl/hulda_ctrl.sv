@@ -229,6 +229,7 @@ module hulda_ctrl (
     logic choice_enable;
     logic loop_enable;
     logic state_enable;
+    logic slow_enable;
     logic accumulate_clock;
     logic target_clock;
     logic search_clock;
@@ -236,6 +237,8 @@ module hulda_ctrl (
     logic choice_clock;
     logic loop_clock;
     logic state_clock;
+    logic slow_clock;
+    logic [3:0] slow_next;
 
     assign clk_n = ~clk;
     assign accumulate_enable = running & (frame_count <= 4'd2 || frame_count == 4'd12 || frame_count == 4'd13);
@@ -253,6 +256,21 @@ module hulda_ctrl (
     hulda_clock_gate choice_gate (.clk(clk_n), .enable(choice_enable), .gated(choice_clock));
     hulda_clock_gate loop_gate (.clk(clk_n), .enable(loop_enable), .gated(loop_clock));
     hulda_clock_gate state_gate (.clk(clk_n), .enable(state_enable), .gated(state_clock));
+    hulda_clock_gate slow_gate (.clk(clk_n), .enable(slow_enable), .gated(slow_clock));
+
+    // load, rst, share and hold, which change a few times a frame
+    always @* begin
+        if (asleep) slow_next = 4'b0000;
+        else if (waiting) slow_next = {load, rst, share, hold};
+        else if (preset_next) slow_next = {next_count == 4'd0, 1'b0, next_count[0], next_count[0]};
+        else slow_next = {next_count == 4'd0, next_count == 4'd0, next_count != 4'd0, next_count >= 4'd13};
+    end
+
+    assign slow_enable = slow_next != {load, rst, share, hold};
+
+    always_ff @(posedge slow_clock or posedge reset)
+        if (reset) {load, rst, share, hold} <= 4'd0;
+        else {load, rst, share, hold} <= slow_next;
 
     // sequencer state, which changes only on a wrap, a wait or a loop update
     always_ff @(posedge state_clock or posedge reset) begin
@@ -279,32 +297,25 @@ module hulda_ctrl (
     always_ff @(negedge clk or posedge reset) begin
         if (reset) begin
             frame_count <= 4'd13;
-            {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
+            {c1p, c1n, c2p, c2n} <= 4'd0;
         end else if (asleep) begin
             frame_count <= 4'd13;
-            {load, c1p, c1n, c2p, c2n, rst, share, hold} <= 8'd0;
+            {c1p, c1n, c2p, c2n} <= 4'd0;
         end else begin
             frame_count <= next_count;
 
             if (!waiting) begin
-                load <= next_count == 4'd0;
                 if (preset_next) begin
                     // mid-scale roles of the last cycle, both capacitors at once
                     c1p <= ~next_count[0];
                     c1n <= 1'b0;
                     c2p <= 1'b0;
                     c2n <= ~next_count[0];
-                    rst <= 1'b0;
-                    share <= next_count[0];
-                    hold <= next_count[0];
                 end else begin
                     c1p <= charging & bit_sign & bit_value;
                     c1n <= charging & bit_sign & ~bit_value;
                     c2p <= charging & ~bit_sign & bit_value;
                     c2n <= charging & ~bit_sign & ~bit_value;
-                    rst <= next_count == 4'd0;
-                    share <= next_count != 4'd0;
-                    hold <= next_count >= 4'd13;
                 end
             end
         end
