@@ -473,7 +473,8 @@ clock network, against a share of at most 100 uW of the active power. Most regis
 of the 16 counts of a frame, yet all 152 were clocked at every edge. Each register group of the loop state
 (accumulator, target, candidate search, best candidate, choice, loop update) and the sequencer's slow state
 now has its own clock gate, a latch that is transparent while CLK is high and an AND gate on the inverted
-clock, so it still loads at the CLK falling edge. The word register has the same gate on CLK with LOAD as
+clock, so it still loads at the CLK falling edge. LOAD, RST, SHARE and HOLD change only a few times a frame
+and are clocked only when their next value differs. The word register has the same gate on CLK with LOAD as
 its enable. `make rtl-bench` gives failures = 0 and unknown_outputs = 0, and the flow's comparison of the
 routed netlist against the RTL passes.
 
@@ -485,8 +486,13 @@ has more than 30 ns of slack at the slow corner. And the clock tree used 46 sg13
 instance power report. With no setup margin and sg13g2_buf_2 as the only clock buffer, the same command gave
 85.9 uW and 1175 cells. A gate on the sequencer's slow state (preset, wrap flag, frozen flag, wake wait
 count), which changes only on a wrap, a wait step or a loop update, gave 81.9 uW and 1207 cells. A place
-density of 0.80 in place of 0.60 gave 81.95 uW and was dropped. These are routed-layout figures of the logic
-with the activity of the flow's conversion, not schematic ones.
+density of 0.80 in place of 0.60 gave 81.95 uW and was dropped. A clock tree without dummy loads and without
+the delay buffers that balance the latches against the registers gave 80.7 uW and 1192 cells, and the gate
+on the four slow requests 79.4 uW, 218 nA of leakage and 1198 cells, with hold slack of 0.235 ns at the
+slow corner and 0.094 ns at the fast one and at least 19.3 ns of setup slack at the outputs. These are
+routed-layout figures of the logic from `make flow`, with the activity of the flow's conversion, not
+schematic ones. The cell count stays above the plan's 800: the 152 registers, the datapath and the hold
+and fanout buffers of the routed block need about 1200 cells.
 
 A shared inverted clock in the RTL does not remove the per-register inverters: Yosys folds the inversion
 back into the falling-edge registers, and the stock clock-tree step runs repair_clock_inverters, which gives
