@@ -450,3 +450,23 @@ gain, offset and hold memory can't take. `signoff sim signoff/hulda.toml convert
 with that core. A grounded bus now runs between the two, and the hold bus starts at the first hold switch,
 which left 2.7 fF on each node, about the coupling that a drawn 32u switch has between its own source and
 drain.
+
+Block decks of the model
+------------------------
+
+The switch steps are read on floating nodes, so the step deck must keep their charge to about 1 uV. Its
+first version ran gear with reltol 1e-5, as the settling deck does. On a 1.3 us slice of it at ss_cold, run in
+plain ngspice on the extracted core, every floating node read 5 to 8 uV above the same slice with reltol 1e-6.
+Trap with reltol 3e-6 read within 0.4 uV of gear with 1e-6 in 0.66 of its time, and the deck now uses it.
+
+The first sequence also charged both nodes in the same phi1 to save clocks. Where both took the same
+reference, each node kept -1.94 mV instead of -1.48 mV at tt and 25 C (`signoff sim signoff/hulda.toml model
+--corner tt --at temp=25`, extracted core), because the 50 ohm reference line carried the charge of both
+switches as they opened. A conversion never charges both nodes from one reference, so those steps are no
+longer read. A pair on different references moved a step by 7 uV against a charge alone in the same run,
+which is left in the figures.
+
+The channels of the share and hold switches take their charge from the nodes when they close. In the same
+run the shared voltage lay 42 uV below the charge-conserving one at every level, and the held voltage 49 to
+134 uV below it, the most after the largest step on CH. The parameter file keeps both shifts beside the
+opening steps, because a model that shares by charge alone would miss them.
