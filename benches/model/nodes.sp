@@ -19,6 +19,7 @@ xcore vrefp vrefn ch gate_off gate_on gate_off gate_on gate_off gate_on gate_off
 + gate_off gate_on gate_off gate_on gate_off gate_on 0 hulda_core
 
 * each node held by its own source, whose current gives the node's capacitance
+* ngspice joins the top-level node xcore.n1 to the core's own n1 when it flattens the netlist
 vn1 xcore.n1 0 dc 0.5 ac 0
 vn2 xcore.n2 0 dc 0.5 ac 0
 vch ch 0 dc 0.5 ac 0
@@ -32,6 +33,7 @@ rload vout 0 20k
 set num_threads=1
 
 * each node alone from 0.25 to 0.75 V, the other two at mid-scale
+* at 10 khz the buffer follows its input, so ch sees its input capacitance as the hold does
 alter @vn1[acmag] = 1
 foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
   alter vn1 dc = $level
