@@ -462,9 +462,10 @@ Trap with reltol 3e-6 read within 0.4 uV of gear with 1e-6 in 0.66 of its time, 
 The first sequence also charged both nodes in the same phi1 to save clocks. Where both took the same
 reference, each node kept -1.94 mV instead of -1.48 mV at tt and 25 C (`signoff sim signoff/hulda.toml model
 --corner tt --at temp=25`, extracted core), because the 50 ohm reference line carried the charge of both
-switches as they opened. A conversion never charges both nodes from one reference, so those steps are no
-longer read. A pair on different references moved a step by 7 uV against a charge alone in the same run,
-which is left in the figures.
+switches as they opened. Pairs on different references still moved a step by up to 30 uV in the same run,
+through the wiring between the other switch's gate and the node, and a read that lasted until the other
+node was charged again took 53 uV through the 2.2 fF between the nodes. Every step is now read from a
+charge alone, before any other switch moves.
 
 The channels of the share and hold switches take their charge from the nodes when they close. In the same
 run the shared voltage lay 42 uV below the charge-conserving one at every level, and the held voltage 49 to

@@ -220,13 +220,13 @@ def check_step(step, what):
 
 
 def together(waves, gate, closing):
-    """Whether the other node's switch to the same reference closed with this one.
+    """Whether another charge switch closed with this one.
 
-    A conversion never charges both nodes from one reference in one phi1, and the shared
-    reference line changes both the settling and the step of each.
+    A conversion charges one node in a phi1. Another switch on the same reference line changes
+    the settling and the step, and another gate's wiring couples into the node.
     """
-    other = {"c1p": "c2p", "c2p": "c1p", "c1n": "c2n", "c2n": "c1n"}[gate]
-    return bool(np.any(np.abs(waves.closing[other] - closing) < 5e-9))
+    others = [other for other in CHARGE_SWITCHES if other != gate]
+    return any(np.any(np.abs(waves.closing[other] - closing) < 5e-9) for other in others)
 
 
 def charge_steps(waves):
@@ -234,7 +234,7 @@ def charge_steps(waves):
     for gate, (node, reference) in CHARGE_SWITCHES.items():
         points = []
         for closing, opening in zip(waves.closing[gate], waves.opening[gate]):
-            read = waves.floating_read(NODE_SWITCHES[node], opening)
+            read = waves.floating_read(BOTH_NODES, opening)
             if read is None or together(waves, gate, closing):
                 continue
             before = waves.at(node, closing - 1e-9)

@@ -27,64 +27,67 @@ vpd pd_src 0 0
 rpd pd_src pd 50
 
 * requests at dvdd level through 50 ohm, each launched at the clk falling edge before its clock
-* clocks from the first clk edge, with idle clocks so that each step is read on a floating node:
-* 0 reset; 1 c1p c2n; 2 share; 4 c1n c2p; 5 c2n and share; 7 to 9 hold from about 0.16 V
-* 11 c1p c2p; 12 to 14 hold, the largest upward hold step
-* 16 to 31 a whole frame: 16 reset; 17 c1p and share; 19 reset; 20 c2p and share (the ratio pair);
-* 22 c1p c2n; 23 c1n c2p; 24 c1n c2p; 25 c1p c2p and share; 27 c1p c2n; 28 c2p; 29 to 31 hold
-* A conversion charges at most one node from each reference in a phi1, so the steps of clocks
-* 11 and 25, where both nodes share one, are not read.
+* clocks from the first clk edge:
+* 0 reset; 1 c1p; 2 c2n; 3 share; 5 c1n; 6 c2p; 7 c2n and share; 9 to 11 hold from about 0.16 V
+* 13 c1p c2p; 14 to 16 hold, the largest upward hold step
+* 18 reset; 19 c1p and share; 21 reset; 22 c2p and share (the ratio pair)
+* 24 c1p; 25 c2n; 26 c1n; 27 c2p; 28 c1n; 29 c2p; 30 c1p c2p and share; 32 c1p; 33 c2n; 34 c2p
+* 35 to 37 hold
+* A step is read only where no other switch moves before the next one closes, because each gate's
+* wiring couples into both nodes. Clocks 7, 13 and 30 only set levels.
 vc1p c1p_src 0 pwl(
 + 0 0 640.69n 0 641.69n {dvdd} 722.07n {dvdd}
-+ 723.07n 0 1454.49n 0 1455.49n {dvdd} 1535.87n {dvdd}
-+ 1536.87n 0 1942.77n 0 1943.77n {dvdd} 2024.15n {dvdd}
-+ 2025.15n 0 2349.67n 0 2350.67n {dvdd} 2431.05n {dvdd}
-+ 2432.05n 0 2593.81n 0 2594.81n {dvdd} 2675.19n {dvdd}
-+ 2676.19n 0 2756.57n 0 2757.57n {dvdd} 2837.95n {dvdd}
-+ 2838.95n 0)
++ 723.07n 0 1617.25n 0 1618.25n {dvdd} 1698.63n {dvdd}
++ 1699.63n 0 2105.53n 0 2106.53n {dvdd} 2186.91n {dvdd}
++ 2187.91n 0 2512.43n 0 2513.43n {dvdd} 2593.81n {dvdd}
++ 2594.81n 0 3000.71n 0 3001.71n {dvdd} 3082.09n {dvdd}
++ 3083.09n 0 3163.47n 0 3164.47n {dvdd} 3244.85n {dvdd}
++ 3245.85n 0)
 rc1p c1p_src c1p 50
 vc1n c1n_src 0 pwl(
-+ 0 0 884.83n 0 885.83n {dvdd} 966.21n {dvdd}
-+ 967.21n 0 2431.05n 0 2432.05n {dvdd} 2593.81n {dvdd}
-+ 2594.81n 0)
++ 0 0 966.21n 0 967.21n {dvdd} 1047.59n {dvdd}
++ 1048.59n 0 2675.19n 0 2676.19n {dvdd} 2756.57n {dvdd}
++ 2757.57n 0 2837.95n 0 2838.95n {dvdd} 2919.33n {dvdd}
++ 2920.33n 0)
 rc1n c1n_src c1n 50
 vc2p c2p_src 0 pwl(
-+ 0 0 884.83n 0 885.83n {dvdd} 966.21n {dvdd}
-+ 967.21n 0 1454.49n 0 1455.49n {dvdd} 1535.87n {dvdd}
-+ 1536.87n 0 2186.91n 0 2187.91n {dvdd} 2268.29n {dvdd}
-+ 2269.29n 0 2431.05n 0 2432.05n {dvdd} 2675.19n {dvdd}
-+ 2676.19n 0 2837.95n 0 2838.95n {dvdd} 2919.33n {dvdd}
-+ 2920.33n 0)
++ 0 0 1047.59n 0 1048.59n {dvdd} 1128.97n {dvdd}
++ 1129.97n 0 1617.25n 0 1618.25n {dvdd} 1698.63n {dvdd}
++ 1699.63n 0 2349.67n 0 2350.67n {dvdd} 2431.05n {dvdd}
++ 2432.05n 0 2756.57n 0 2757.57n {dvdd} 2837.95n {dvdd}
++ 2838.95n 0 2919.33n 0 2920.33n {dvdd} 3082.09n {dvdd}
++ 3083.09n 0 3326.23n 0 3327.23n {dvdd} 3407.61n {dvdd}
++ 3408.61n 0)
 rc2p c2p_src c2p 50
 vc2n c2n_src 0 pwl(
-+ 0 0 640.69n 0 641.69n {dvdd} 722.07n {dvdd}
-+ 723.07n 0 966.21n 0 967.21n {dvdd} 1047.59n {dvdd}
-+ 1048.59n 0 2349.67n 0 2350.67n {dvdd} 2431.05n {dvdd}
-+ 2432.05n 0 2756.57n 0 2757.57n {dvdd} 2837.95n {dvdd}
-+ 2838.95n 0)
++ 0 0 722.07n 0 723.07n {dvdd} 803.45n {dvdd}
++ 804.45n 0 1128.97n 0 1129.97n {dvdd} 1210.35n {dvdd}
++ 1211.35n 0 2593.81n 0 2594.81n {dvdd} 2675.19n {dvdd}
++ 2676.19n 0 3244.85n 0 3245.85n {dvdd} 3326.23n {dvdd}
++ 3327.23n 0)
 rc2n c2n_src c2n 50
 vrst rst_src 0 pwl(
 + 0 0 559.31n 0 560.31n {dvdd} 640.69n {dvdd}
-+ 641.69n 0 1861.39n 0 1862.39n {dvdd} 1942.77n {dvdd}
-+ 1943.77n 0 2105.53n 0 2106.53n {dvdd} 2186.91n {dvdd}
-+ 2187.91n 0)
++ 641.69n 0 2024.15n 0 2025.15n {dvdd} 2105.53n {dvdd}
++ 2106.53n 0 2268.29n 0 2269.29n {dvdd} 2349.67n {dvdd}
++ 2350.67n 0)
 rrst rst_src rst 50
 vshare share_src 0 pwl(
-+ 0 0 722.07n 0 723.07n {dvdd} 803.45n {dvdd}
-+ 804.45n 0 966.21n 0 967.21n {dvdd} 1047.59n {dvdd}
-+ 1048.59n 0 1128.97n 0 1129.97n {dvdd} 1373.11n {dvdd}
-+ 1374.11n 0 1535.87n 0 1536.87n {dvdd} 1780.01n {dvdd}
-+ 1781.01n 0 1942.77n 0 1943.77n {dvdd} 2024.15n {dvdd}
-+ 2025.15n 0 2186.91n 0 2187.91n {dvdd} 2268.29n {dvdd}
-+ 2269.29n 0 2593.81n 0 2594.81n {dvdd} 2675.19n {dvdd}
-+ 2676.19n 0 2919.33n 0 2920.33n {dvdd} 3163.47n {dvdd}
-+ 3164.47n 0)
++ 0 0 803.45n 0 804.45n {dvdd} 884.83n {dvdd}
++ 885.83n 0 1128.97n 0 1129.97n {dvdd} 1210.35n {dvdd}
++ 1211.35n 0 1291.73n 0 1292.73n {dvdd} 1535.87n {dvdd}
++ 1536.87n 0 1698.63n 0 1699.63n {dvdd} 1942.77n {dvdd}
++ 1943.77n 0 2105.53n 0 2106.53n {dvdd} 2186.91n {dvdd}
++ 2187.91n 0 2349.67n 0 2350.67n {dvdd} 2431.05n {dvdd}
++ 2432.05n 0 3000.71n 0 3001.71n {dvdd} 3082.09n {dvdd}
++ 3083.09n 0 3407.61n 0 3408.61n {dvdd} 3651.75n {dvdd}
++ 3652.75n 0)
 rshare share_src share 50
 vhold hold_src 0 pwl(
-+ 0 0 1128.97n 0 1129.97n {dvdd} 1373.11n {dvdd}
-+ 1374.11n 0 1535.87n 0 1536.87n {dvdd} 1780.01n {dvdd}
-+ 1781.01n 0 2919.33n 0 2920.33n {dvdd} 3163.47n {dvdd}
-+ 3164.47n 0)
++ 0 0 1291.73n 0 1292.73n {dvdd} 1535.87n {dvdd}
++ 1536.87n 0 1698.63n 0 1699.63n {dvdd} 1942.77n {dvdd}
++ 1943.77n 0 3407.61n 0 3408.61n {dvdd} 3651.75n {dvdd}
++ 3652.75n 0)
 rhold hold_src hold 50
 
 xtop clk pd c1p c1n c2p c2n rst share hold vrefp vrefn vout avdd dvdd 0 hulda_top
@@ -95,7 +98,7 @@ rload vout 0 20k
 set num_threads=1
 save v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.ch) v(vout) v(vrefp) v(vrefn) v(avdd)
 + v(xtop.g_c1p) v(xtop.g_c1n) v(xtop.g_c2p) v(xtop.g_c2n) v(xtop.g_sh) v(xtop.g_rs) v(xtop.g_hd)
-tran 1n 3290n
+tran 1n 3780n
 wrdata steps_wave.txt v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.ch) v(vout) v(vrefp) v(vrefn) v(avdd)
 + v(xtop.g_c1p) v(xtop.g_c1n) v(xtop.g_c2p) v(xtop.g_c2n) v(xtop.g_sh) v(xtop.g_rs) v(xtop.g_hd)
 .endc
