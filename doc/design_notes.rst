@@ -462,10 +462,11 @@ Trap with reltol 3e-6 read within 0.4 uV of gear with 1e-6 in 0.66 of its time, 
 The first sequence also charged both nodes in the same phi1 to save clocks. Where both took the same
 reference, each node kept -1.94 mV instead of -1.48 mV at tt and 25 C (`signoff sim signoff/hulda.toml model
 --corner tt --at temp=25`, extracted core), because the 50 ohm reference line carried the charge of both
-switches as they opened. Pairs on different references still moved a step by up to 30 uV in the same run,
-through the wiring between the other switch's gate and the node, and a read that lasted until the other
-node was charged again took 53 uV through the 2.2 fF between the nodes. Every step is now read from a
-charge alone, before any other switch moves.
+switches as they opened. Pairs on different references still left c1n and c2n at -2.38 mV, where a charge
+alone leaves -2.07 mV, and c1p and c2p 7 uV lower. The extracted core has no wiring between one node and the
+other node's charge gates, so the two shifters switching at once must change the gate edges themselves. A
+read that lasted until the other node was charged again also took 53 uV through the 2.2 fF between the
+nodes. Every step is now read from a charge alone, before any other switch moves.
 
 The channels of the share and hold switches take their charge from the nodes when they close. In the same
 run the shared voltage lay 42 uV below the charge-conserving one at every level, and the held voltage 49 to
