@@ -30,6 +30,10 @@ NODES = {"vn1": "n1", "vn2": "n2", "vch": "ch"}
 # a floating node is read this long before the next switch on it starts to close
 READ_MARGIN = 2e-9
 MIN_WINDOW = 20e-9
+# The complement gate of a share or hold dummy moves up to 1.5 ns ahead of the switch's own gate,
+# so the charge before a closing is read 3 ns ahead of it, and only after a quiet phase.
+BEFORE_CLOSING = 3e-9
+QUIET = 10e-9
 # gate levels, as a share of avdd, where a switch starts to conduct and is fully on
 GATE_LOW = 0.1
 GATE_HIGH = 0.9
@@ -191,6 +195,10 @@ class Waves:
     def closed(self, gate, when):
         return bool(np.any((self.closing[gate] < when) & (self.opening[gate] > when)))
 
+    def quiet_before(self, closing):
+        """Whether no switch opened in the last QUIET before a closing."""
+        return not any(np.any((edges > closing - QUIET) & (edges < closing)) for edges in self.opening.values())
+
     def next_closing(self, switches, after):
         later = [edge for gate in switches for edge in self.closing[gate] if edge > after]
         return min(later) if later else self.time[-1] + READ_MARGIN
@@ -277,8 +285,8 @@ def share_events(waves, curves):
     for closing, release, opening in zip(waves.closing["sh"], waves.release["sh"], waves.opening["sh"]):
         if waves.closed("hd", release):
             continue
-        before = [waves.at(node, closing - 1e-9) for node in ("n1", "n2")]
-        events.append({"closing": closing,
+        before = [waves.at(node, closing - BEFORE_CLOSING) for node in ("n1", "n2")]
+        events.append({"closing": closing, "clean": waves.quiet_before(closing),
                        "shared": (waves.at("n1", release - 1e-9) + waves.at("n2", release - 1e-9)) / 2,
                        "conserved": conserved_level([curves["n1"], curves["n2"]], before),
                        "read": waves.floating_read(BOTH_NODES, opening)})
@@ -305,9 +313,9 @@ def closing_shifts(events, what):
     held voltage, so this shift follows the voltages before the closing as well.
     """
     points = [(event["conserved"], check_step(event[what] - event["conserved"], f"{what} voltage shift"))
-              for event in events]
+              for event in events if event["clean"]]
     if not points:
-        raise MeasurementError(f"no {what} voltage to compare")
+        raise MeasurementError(f"no {what} voltage after a quiet phase to compare")
     return merged(points)
 
 
@@ -366,8 +374,9 @@ def holds(waves, curves):
     events = []
     edges = rising_edges(waves.time, waves.wave["hd"], waves.avdd / 2)
     for closing, release, opening in zip(waves.closing["hd"], waves.release["hd"], waves.opening["hd"]):
-        before = [waves.at(node, closing - 1e-9) for node in ("n1", "n2", "ch")]
-        events.append({"edge": edges[edges > closing][0], "before": waves.at("vout", closing - 1e-9),
+        before = [waves.at(node, closing - BEFORE_CLOSING) for node in ("n1", "n2", "ch")]
+        events.append({"edge": edges[edges > closing][0], "clean": waves.quiet_before(closing),
+                       "before": waves.at("vout", closing - 1e-9),
                        "held": waves.at("ch", release - 1e-9), "opening": opening,
                        "conserved": conserved_level([curves["n1"], curves["n2"], curves["ch"]], before),
                        "read": waves.floating_read(BOTH_NODES, opening)})
@@ -461,7 +470,7 @@ def transient_parameters(path, vdd, curves):
         "share_step": share_steps(waves, shares),
         "reset_step": reset_steps(waves),
         "hold_step": hold_steps(waves, hold_events),
-        "share_close_shift": closing_shifts([event for event in shares if event["read"] is not None], "shared"),
+        "share_close_shift": closing_shifts(shares, "shared"),
         "hold_close_shift": closing_shifts(hold_events, "held"),
         "glitch_area_vs": area,
         "buffer_settle": settle,
