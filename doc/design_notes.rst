@@ -469,6 +469,8 @@ read that lasted until the other node was charged again also took 53 uV through 
 nodes. Every step is now read from a charge alone, before any other switch moves.
 
 The channels of the share and hold switches take their charge from the nodes when they close. In the same
-run the shared voltage lay 42 uV below the charge-conserving one at every level, and the held voltage 49 to
-134 uV below it, the most after the largest step on CH. The parameter file keeps both shifts beside the
+run the shared voltage lay 63 uV below the charge-conserving one, and the held voltage 113 to 198 uV below
+it, the most after the largest step on CH. These are read from the nodes 3 ns before the closing, because the
+complement gate of the dummies moves first: 1 ns before it the nodes had already moved by 22 uV at tt and by
+157 uV at ss_cold and 70 C. The parameter file keeps both shifts beside the
 opening steps, because a model that shares by charge alone would miss them.
