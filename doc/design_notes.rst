@@ -520,3 +520,27 @@ A shared inverted clock in the RTL does not remove the per-register inverters: Y
 back into the falling-edge registers, and the stock clock-tree step runs repair_clock_inverters, which gives
 each of them its own inverter again. The 29 clock inverters left read 1.8 uW together, so they were kept.
 Reported setup slack is now 0 ns at both corners for the same latch reason; hold slack stays positive.
+
+Block decks of the model
+------------------------
+
+The switch steps are read on floating nodes, so the step deck must keep their charge to about 1 uV. Its
+first version ran gear with reltol 1e-5, as the settling deck does. On a 1.3 us slice of it at ss_cold, run in
+plain ngspice on the extracted core, every floating node read 5 to 8 uV above the same slice with reltol 1e-6.
+Trap with reltol 3e-6 read within 0.4 uV of gear with 1e-6 in 0.66 of its time, and the deck now uses it.
+
+The first sequence also charged both nodes in the same phi1 to save clocks. Where both took the same
+reference, each node kept -1.94 mV instead of -1.48 mV at tt and 25 C (`signoff sim signoff/hulda.toml model
+--corner tt --at temp=25`, extracted core), because the 50 ohm reference line carried the charge of both
+switches as they opened. Pairs on different references still left c1n and c2n at -2.38 mV, where a charge
+alone leaves -2.07 mV, and c1p and c2p 7 uV lower. The extracted core has no wiring between one node and the
+other node's charge gates, so the two shifters switching at once must change the gate edges themselves. A
+read that lasted until the other node was charged again also took 53 uV through the 2.2 fF between the
+nodes. Every step is now read from a charge alone, before any other switch moves.
+
+The channels of the share and hold switches take their charge from the nodes when they close. In the same
+run the shared voltage lay 63 uV below the charge-conserving one, and the held voltage 113 to 198 uV below
+it, the most after the largest step on CH. These are read from the nodes 3 ns before the closing, because the
+complement gate of the dummies moves first: 1 ns before it the nodes had already moved by 22 uV at tt and by
+157 uV at ss_cold and 70 C. The parameter file keeps both shifts beside the
+opening steps, because a model that shares by charge alone would miss them.
