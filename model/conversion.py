@@ -29,6 +29,8 @@ class Core(NamedTuple):
     share_step: dict
     reset_step: dict
     hold_step: dict
+    share_shift: float
+    hold_shift: float
     share_gain: float
 
 
@@ -72,6 +74,8 @@ def build_core(params, capacitor_ratio, share_gain):
         share_step={node: fitted(curve, 2) for node, curve in params["share_step"].items()},
         reset_step=dict(params["reset_step"]),
         hold_step={node: fitted(curve, 2) for node, curve in params["hold_step"].items()},
+        share_shift=float(np.mean(params["share_close_shift"][:, 1])),
+        hold_shift=float(np.mean(params["hold_close_shift"][:, 1])),
         share_gain=share_gain,
     )
 
@@ -93,7 +97,7 @@ def shared(core, v1, v2, floating):
     charge = core.charge["n1"] + core.charge["n2"]
     capacitance = core.capacitance["n1"] + core.capacitance["n2"]
     total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID)
-    v = balanced(charge, capacitance, total, (v1 + v2) / 2)
+    v = balanced(charge, capacitance, total, (v1 + v2) / 2) + core.share_shift
 
     # Share error left over by the steps, coupling and C(V) is taken as a gain on the floating node's
     # move, the form that coupling through the open switches takes, which no role choice shapes.
@@ -162,6 +166,7 @@ def hold_sequence(shared_v, core, start_ch):
         x = previous
         for _ in range(4):
             x -= (horner(charge, x) - total) / horner(capacitance, x)
+        x += core.hold_shift
         hold[n] = x + MID
         previous = x + horner(ch_step, x)
         ch[n] = previous + MID
@@ -176,7 +181,7 @@ def preset(core, start):
         v1 = charged(v1, core.vrefp, core.step["c1p"](v1 - MID), core.residue)
         v2 = charged(v2, core.vrefn, core.step["c2n"](v2 - MID), core.residue)
         total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID) + core.charge["ch"](ch - MID)
-        y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3))
+        y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3)) + core.hold_shift
         ch = y + core.hold_step["ch"](y - MID)
         v1 = y + core.hold_step["n1"](y - MID)
         v2 = y + core.hold_step["n2"](y - MID)

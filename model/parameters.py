@@ -14,6 +14,12 @@ CAPACITANCE_RANGE = (1e-12, 100e-12)
 STEP_BOUND = 50e-3
 CURVE_SPAN = (0.3, 0.7)
 
+# a node charged to a reference ends a few millivolts short of it
+SPAN_TOLERANCE = 5e-3
+
+# the hold decks step CH over the middle of the range, and the fit carries the step to the rails
+HOLD_SPAN = (0.35, 0.65)
+
 
 class ParameterError(ValueError):
     pass
@@ -43,7 +49,7 @@ def table(raw, key, points, value_bound, span=CURVE_SPAN):
         raise ParameterError(f"{key} holds values that are not finite")
     if np.any(np.diff(array[:, 0]) <= 0):
         raise ParameterError(f"{key} does not rise in its first column")
-    if span is not None and (array[0, 0] > span[0] + 1e-9 or array[-1, 0] < span[1] - 1e-9):
+    if span is not None and (array[0, 0] > span[0] + SPAN_TOLERANCE or array[-1, 0] < span[1] - SPAN_TOLERANCE):
         raise ParameterError(f"{key} runs from {array[0, 0]:g} to {array[-1, 0]:g}, "
                              f"not over {span[0]} to {span[1]}")
     if np.any(np.abs(array[:, 1]) > value_bound):
@@ -78,11 +84,15 @@ def checked(raw):
             raise ParameterError(f"junction.{name} holds a capacitance that is not positive")
     params["step"] = grouped(raw, "step", SWITCHES, 3, STEP_BOUND)
     params["share_step"] = grouped(raw, "share_step", NODES, 2, STEP_BOUND)
-    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND)
+    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND, span=HOLD_SPAN)
     reset = raw.get("reset_step")
     if not isinstance(reset, dict):
         raise ParameterError("reset_step is missing or not an object")
     params["reset_step"] = {name: number(reset, name, -STEP_BOUND, STEP_BOUND) for name in NODES}
+
+    # charge that the share and hold switches take from the nodes as they close
+    params["share_close_shift"] = table(raw, "share_close_shift", 1, STEP_BOUND, span=None)
+    params["hold_close_shift"] = table(raw, "hold_close_shift", 1, STEP_BOUND, span=None)
 
     params["glitch_area_vs"] = number(raw, "glitch_area_vs", -1e-7, 1e-7)
     params["buffer_transfer"] = table(raw, "buffer_transfer", 21, 1.0)
@@ -101,14 +111,14 @@ def checked(raw):
     return params
 
 
-def grouped(raw, key, names, points, value_bound):
+def grouped(raw, key, names, points, value_bound, span=CURVE_SPAN):
     inner = raw.get(key)
     if not isinstance(inner, dict):
         raise ParameterError(f"{key} is missing or not an object")
     curves = {}
     for name in names:
         try:
-            curves[name] = table(inner, name, points, value_bound)
+            curves[name] = table(inner, name, points, value_bound, span)
         except ParameterError as error:
             raise ParameterError(f"{key}.{error}") from None
     return curves

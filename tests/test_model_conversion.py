@@ -29,6 +29,8 @@ def ideal():
         for name in raw[group]:
             raw[group][name] = [[v, 0.0] for v, _ in raw[group][name]]
     raw["reset_step"] = {"n1": 0.0, "n2": 0.0}
+    raw["share_close_shift"] = [[0.5, 0.0]]
+    raw["hold_close_shift"] = [[0.5, 0.0]]
     raw["buffer_transfer"] = [[v, v] for v, _ in raw["buffer_transfer"]]
     raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
     raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0, glitch_area_vs=0.0)
@@ -126,6 +128,20 @@ def test_hold_step_is_kept_by_the_hold_memory():
     raw["hold_step"]["ch"] = [[v, -300e-6] for v, _ in raw["hold_step"]["ch"]]
     held = held_outputs([3000] * 40, raw, 0.5)
     assert held[-1] - (0.3 + 3000 * LSB) == pytest.approx(-300e-6 * 1.5, abs=1e-9)
+
+
+def test_close_shifts_move_every_code_alike():
+    raw = ideal()
+    raw["share_close_shift"] = [[0.5, -100e-6]]
+    raw["hold_close_shift"] = [[0.5, -50e-6]]
+    # the ratio deck sees the share shift once in each of its two shares
+    raw["share_error"] = 2 * -100e-6 / 0.4
+    words = [3000] * 40 + [500] * 40 + [2048] * 40
+    difference = held_outputs(words, raw, 0.5) - held_outputs(words, ideal(), 0.5)
+    settled = difference[[39, 79, 119]]
+    assert np.ptp(settled) < 1e-7
+    # a share shift halves at each later share, a hold shift stays through the hold memory
+    assert settled[0] == pytest.approx(-100e-6 * 2 * (1 - 2.0**-12) - 50e-6 * 1.5, rel=0.02)
 
 
 def test_slow_buffer_leaves_part_of_the_last_step():
