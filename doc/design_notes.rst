@@ -544,3 +544,25 @@ it, the most after the largest step on CH. These are read from the nodes 3 ns be
 complement gate of the dummies moves first: 1 ns before it the nodes had already moved by 22 uV at tt and by
 157 uV at ss_cold and 70 C. The parameter file keeps both shifts beside the
 opening steps, because a model that shares by charge alone would miss them.
+
+Model SNDR and the nodes' C(V)
+------------------------------
+
+The first model run on measured parameters (`signoff sim signoff/hulda.toml model --corner tt --at
+temp=70`, extracted core, other blocks schematic) gave 74.75 dB of SNDR and 13.98 dB of harmonic
+suppression. The model took every part of the measured share error that its steps, coupling and C(V) did
+not explain as a gain on each share, and that part was -3.2e-4. A gain on each share weights the bits
+unequally, so it shows up as distortion. The part was the 63 uV that the share switch takes as it closes,
+which the step deck measures as a shift. The model now adds both closing shifts as shifts, the part left
+over fell to -9e-7, and the same parameters gave 77.53 dB (78.60 dB without the noise estimates).
+
+What is left is the curvature of the nodes' own capacitance. The extracted nodes fall from 16.611 pF at 0.25
+V to 16.591 pF at 0.75 V at tt and 70 C, about -41 fF/V, four times what the budget in the architecture
+assumed. The dummies beside the switches are on whenever their switch is off, so their channel charge
+follows the node with the body effect. Because the charge balance of two such nodes holds a term in the
+square of their difference, this curvature is the same whichever capacitor is charged, and the selector
+can't shape it. Taken alone on an ideal core it gives 8.6 uV of second harmonic and 79.2 dB. Removed from the
+measured parameters it leaves 82.0 dB. The same harmonic floor bounds the suppression, 53 uV of harmonic
+without the loop against 8.6 uV with it, 15.8 dB against 20 dB. Lowering it needs a core whose nodes carry
+less voltage-dependent capacitance, for example dummies that are off while the node floats, and is not built.
+Both rows stand in signoff/pending with their figures.
