@@ -243,7 +243,7 @@ def bank(flip, names):
     for net in BUSES:
         y = bus_y(net)
         brect("m4", starts.get(net, BUS_LEFT), y - BUS_WIDTH, ends.get(net, device_end), y)
-        if net in ("cp", "cpb", "cn", "cnb"):
+        if net in ("cp", "cpb", "cn", "cnb", "n"):
             label("m4", names[net], BUS_LEFT + 0.3, y_of(y - BUS_WIDTH / 2))
     y = bus_y("shield")
     bstack("m3", "m4", TRUNKS["vss"] - 0.3, y - BUS_WIDTH, TRUNKS["vss"] + 0.3, y)
@@ -282,8 +282,9 @@ def bank(flip, names):
     bstack("m3", "m4", NODE_TRUNK - 0.5, y - BUS_WIDTH, NODE_TRUNK + 0.5, y)
 
 
-bank(False, {"cp": "c1p", "cpb": "c1pb", "cn": "c1n", "cnb": "c1nb"})
-bank(True, {"cp": "c2p", "cpb": "c2pb", "cn": "c2n", "cnb": "c2nb"})
+# the node buses are labelled too, so the extracted nodes keep their names where LVS can't give them
+bank(False, {"cp": "c1p", "cpb": "c1pb", "cn": "c1n", "cnb": "c1nb", "n": "n1"})
+bank(True, {"cp": "c2p", "cpb": "c2pb", "cn": "c2n", "cnb": "c2nb", "n": "n2"})
 
 for net in ("vrefp", "vrefn", "rs", "rsb", "hd", "hdb", "shb"):
     label("m3", net, TRUNKS[net], HEIGHT / 2)

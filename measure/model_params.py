@@ -319,6 +319,16 @@ def closing_shifts(events, what):
     return merged(points)
 
 
+def hold_close_steps(events):
+    """Held voltage less its charge-conserving value, against the step that the hold makes on CH."""
+    points = [(event["conserved"] - event["ch_before"],
+               check_step(event["held"] - event["conserved"], "held voltage shift"))
+              for event in events if event["clean"]]
+    if len(points) < 2:
+        raise MeasurementError(f"{len(points)} clean holds, 2 needed for the shift against the step")
+    return merged(points, spacing=1e-3)
+
+
 def last_switch(waves, node, before):
     """The charge or reset switch that last closed on node before a time."""
     latest, name = -1.0, None
@@ -376,7 +386,7 @@ def holds(waves, curves):
     for closing, release, opening in zip(waves.closing["hd"], waves.release["hd"], waves.opening["hd"]):
         before = [waves.at(node, closing - BEFORE_CLOSING) for node in ("n1", "n2", "ch")]
         events.append({"edge": edges[edges > closing][0], "clean": waves.quiet_before(closing),
-                       "before": waves.at("vout", closing - 1e-9),
+                       "before": waves.at("vout", closing - 1e-9), "ch_before": before[2],
                        "held": waves.at("ch", release - 1e-9), "opening": opening,
                        "conserved": conserved_level([curves["n1"], curves["n2"], curves["ch"]], before),
                        "read": waves.floating_read(BOTH_NODES, opening)})
@@ -472,6 +482,7 @@ def transient_parameters(path, vdd, curves):
         "hold_step": hold_steps(waves, hold_events),
         "share_close_shift": closing_shifts(shares, "shared"),
         "hold_close_shift": closing_shifts(hold_events, "held"),
+        "hold_close_step": hold_close_steps(hold_events),
         "glitch_area_vs": area,
         "buffer_settle": settle,
     }

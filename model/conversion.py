@@ -30,7 +30,7 @@ class Core(NamedTuple):
     reset_step: dict
     hold_step: dict
     share_shift: float
-    hold_shift: float
+    hold_shift: Polynomial
     share_gain: float
 
 
@@ -75,7 +75,7 @@ def build_core(params, capacitor_ratio, share_gain):
         reset_step=dict(params["reset_step"]),
         hold_step={node: fitted(curve, 2) for node, curve in params["hold_step"].items()},
         share_shift=float(np.mean(params["share_close_shift"][:, 1])),
-        hold_shift=float(np.mean(params["hold_close_shift"][:, 1])),
+        hold_shift=Polynomial.fit(*params["hold_close_step"].T, 1).convert(),
         share_gain=share_gain,
     )
 
@@ -166,7 +166,7 @@ def hold_sequence(shared_v, core, start_ch):
         x = previous
         for _ in range(4):
             x -= (horner(charge, x) - total) / horner(capacitance, x)
-        x += core.hold_shift
+        x += core.hold_shift(x - previous)
         hold[n] = x + MID
         previous = x + horner(ch_step, x)
         ch[n] = previous + MID
@@ -181,7 +181,8 @@ def preset(core, start):
         v1 = charged(v1, core.vrefp, core.step["c1p"](v1 - MID), core.residue)
         v2 = charged(v2, core.vrefn, core.step["c2n"](v2 - MID), core.residue)
         total = core.charge["n1"](v1 - MID) + core.charge["n2"](v2 - MID) + core.charge["ch"](ch - MID)
-        y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3)) + core.hold_shift
+        y = float(balanced(group, group.deriv(), total, (v1 + v2 + ch) / 3))
+        y += core.hold_shift(y - ch)
         ch = y + core.hold_step["ch"](y - MID)
         v1 = y + core.hold_step["n1"](y - MID)
         v2 = y + core.hold_step["n2"](y - MID)

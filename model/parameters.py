@@ -17,8 +17,6 @@ CURVE_SPAN = (0.3, 0.7)
 # a node charged to a reference ends a few millivolts short of it
 SPAN_TOLERANCE = 5e-3
 
-# the hold decks step CH over the middle of the range, and the fit carries the step to the rails
-HOLD_SPAN = (0.35, 0.65)
 
 
 class ParameterError(ValueError):
@@ -84,7 +82,7 @@ def checked(raw):
             raise ParameterError(f"junction.{name} holds a capacitance that is not positive")
     params["step"] = grouped(raw, "step", SWITCHES, 3, STEP_BOUND)
     params["share_step"] = grouped(raw, "share_step", NODES, 2, STEP_BOUND)
-    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND, span=HOLD_SPAN)
+    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND, span=None)
     reset = raw.get("reset_step")
     if not isinstance(reset, dict):
         raise ParameterError("reset_step is missing or not an object")
@@ -93,6 +91,7 @@ def checked(raw):
     # charge that the share and hold switches take from the nodes as they close
     params["share_close_shift"] = table(raw, "share_close_shift", 1, STEP_BOUND, span=None)
     params["hold_close_shift"] = table(raw, "hold_close_shift", 1, STEP_BOUND, span=None)
+    params["hold_close_step"] = table(raw, "hold_close_step", 2, STEP_BOUND, span=None)
 
     params["glitch_area_vs"] = number(raw, "glitch_area_vs", -1e-7, 1e-7)
     params["buffer_transfer"] = table(raw, "buffer_transfer", 21, 1.0)

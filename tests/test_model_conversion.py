@@ -31,6 +31,7 @@ def ideal():
     raw["reset_step"] = {"n1": 0.0, "n2": 0.0}
     raw["share_close_shift"] = [[0.5, 0.0]]
     raw["hold_close_shift"] = [[0.5, 0.0]]
+    raw["hold_close_step"] = [[-0.1, 0.0], [0.1, 0.0]]
     raw["buffer_transfer"] = [[v, v] for v, _ in raw["buffer_transfer"]]
     raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
     raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0, glitch_area_vs=0.0)
@@ -134,6 +135,7 @@ def test_close_shifts_move_every_code_alike():
     raw = ideal()
     raw["share_close_shift"] = [[0.5, -100e-6]]
     raw["hold_close_shift"] = [[0.5, -50e-6]]
+    raw["hold_close_step"] = [[-0.1, -50e-6], [0.1, -50e-6]]
     # the ratio deck sees the share shift once in each of its two shares
     raw["share_error"] = 2 * -100e-6 / 0.4
     words = [3000] * 40 + [500] * 40 + [2048] * 40
@@ -142,6 +144,18 @@ def test_close_shifts_move_every_code_alike():
     assert np.ptp(settled) < 1e-7
     # a share shift halves at each later share, a hold shift stays through the hold memory
     assert settled[0] == pytest.approx(-100e-6 * 2 * (1 - 2.0**-12) - 50e-6 * 1.5, rel=0.02)
+
+
+def test_hold_shift_follows_the_step_on_ch():
+    raw = ideal()
+    raw["hold_close_step"] = [[-0.2, -200e-6], [0.2, 0.0]]
+    held = held_outputs([2048, 2048, 4095, 0], raw, 0.5)
+    plain = held_outputs([2048, 2048, 4095, 0], ideal(), 0.5)
+    # mid-scale holds make no step, then one up of about 0.13 V and one down of about 0.22 V
+    up, down = held[2] - plain[2], held[3] - plain[3]
+    assert held[1] - plain[1] == pytest.approx(-100e-6 * 1.5, rel=0.05)
+    assert up > held[1] - plain[1] + 20e-6
+    assert down < held[1] - plain[1] - 50e-6
 
 
 def test_slow_buffer_leaves_part_of_the_last_step():
