@@ -165,10 +165,13 @@ Blocks
      - AVDD
      - PMOS-input two-stage Miller amplifier in unity gain. The 640u/1u input pair has its well on AVDD, the
        mirror is 32u/16u, the tail 20 uA and the class-A output source 140 uA, with a 3.75 pF Miller
-       capacitor and an 11.7 kohm nulling resistor.
+       capacitor and an 11.7 kohm nulling resistor. For about 0.8 us after a PD release the driver gate is
+       tied to a diode replica of the driver fed by a quarter of the output source, so VOUT rises under the
+       first stage's control and never runs past CH.
    * - hulda_ctrl
      - DVDD
-     - SystemVerilog sequencer, word register, sign selector and power-down sequencing.
+     - SystemVerilog sequencer, word register, sign selector and power-down sequencing, with gated clocks
+       for the registers that load only at some counts of a frame.
 
 Layout
 ------
@@ -192,9 +195,10 @@ Characteristics
 ---------------
 
 The core is drawn and every bench simulates its extracted netlist (capacitance only). The other blocks are
-schematic, with junction areas and estimated wire loads. The figures come from one `.ci/run` (make check) on
-a clean clone of commit 23e94d5, where signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF
-PASS.
+schematic, with junction areas and estimated wire loads. The model takes its parameters from its own block
+decks at the same corner and temperature, and the logic's figures come from its routed layout. The figures
+come from one `.ci/run` (make check) on a clean clone of commit 6c16a3a, where signoff/hulda.toml ended
+SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -202,102 +206,191 @@ PASS.
    * - Figure
      - Limit
      - Result
+     - View
      - Status
+   * - in-band SNDR, 0.71-span sine, 0.3% ratio error beyond the systematic one
+     - at least 78 dB
+     - 76.26 to 78.05 dB over the corners at -10 and 70 C, 76.26 dB at ff_hot and 70 C
+     - model
+     - not met, pending
+   * - in-band kT/C noise, estimate
+     - at most 7 uV
+     - 4.51 to 5.66 uV
+     - model
+     - met
+   * - NTF peak gain
+     - at most 1.5
+     - 1.462
+     - model
+     - met
+   * - harmonic suppression by the shaping loop
+     - at least 20 dB
+     - 15.31 to 21.20 dB
+     - model
+     - not met, pending
+   * - model against transistors, held outputs of the eight judged words
+     - at most 150 uV rms
+     - 67.9 uV at tt, 41.5 uV at ss_cold, 73.4 uV at ff_hot
+     - model, extracted
+     - met
    * - held-output error after the fit, eight judged words
      - at most 1 LSB
-     - 0.566 LSB at tt, 0.502 LSB at ss_cold, 0.634 LSB at ff_hot
+     - 0.569 LSB at tt, 0.504 LSB at ss_cold, 0.635 LSB at ff_hot
+     - extracted
      - met
    * - offset at mid-scale, untrimmed
      - reported
      - -2.09 mV at tt, -1.42 mV at ss_cold, -2.92 mV at ff_hot
+     - extracted
      - reported
    * - gain error, untrimmed
      - reported
-     - +0.071% at tt, +0.051% at ss_cold, +0.093% at ff_hot
+     - +0.070% at tt, +0.051% at ss_cold, +0.092% at ff_hot
+     - extracted
      - reported
-   * - active power at tt, 768 kS/s
+   * - active power at tt, 768 kS/s, with the routed logic
      - at most 800 uW
-     - 677 uW (670 from AVDD, 8 from DVDD), without the logic
-     - met, logic pending
+     - 756.5 uW (677.1 uW analog and phase generator, 79.4 uW logic)
+     - extracted, routed
+     - met
    * - wake-up to 100 uV of the final held output
      - at most 10 us
      - 4.37 us at tt, 2.75 us at ss_cold, 4.37 us at ff_hot
+     - extracted
      - met
    * - output peak after the PD release (project row)
      - at most VREFP + 50 mV
-     - 0.736 V at tt, 0.787 V at ss_cold, 0.692 V at ff_hot
-     - not met at ss_cold, pending
+     - 0.696 V at tt, 0.693 V at ss_cold, 0.699 V at ff_hot
+     - extracted
+     - met
    * - power-down current, both supplies
      - at most 200 nA
-     - 38.1 nA at tt, 25.8 nA at ss_cold, 75.1 nA at ff_hot
+     - 38.2 nA at tt, 25.8 nA at ss_cold, 75.4 nA at ff_hot
+     - extracted
      - met
    * - buffer phase margin, -10 and 70 C
      - at least 60 degrees
-     - 96.5 degrees at worst (ff_hot, -10 C)
+     - 96.3 degrees at worst (ff_hot, -10 C)
+     - schematic
      - met
    * - buffer settling to 50 uV
      - at most 0.6 us
-     - 0.347 us at worst (ss_cold, 70 C)
+     - 0.346 us at worst (ss_cold, 70 C)
+     - schematic
      - met
    * - buffer driver current at 0.7 V (project row)
      - at least 70 uA
      - 79.8 uA at worst (ss_cold, -10 C)
+     - schematic
      - met
    * - buffer noise in band on CH, estimate from .noise (project row)
      - at most 4 uV
      - 3.28 uV at worst (ss_cold, 70 C)
+     - schematic
      - met
    * - buffer harmonics of the test sine, static transfer (project row)
      - at most 1.5 uV
      - 0.128 uV at worst (ff_hot, 70 C)
+     - schematic
      - met
    * - buffer input offset, 30 mismatch samples at tt (project row)
      - reported
      - -1.98 mV to +1.32 mV at 3 sigma
+     - schematic
      - reported
    * - bias current after a ramp and after PD
      - at least 1 uA
      - 3.98 uA at worst (ss_cold, -10 C)
+     - schematic
      - met
    * - bias start-up, overshoot, power-down current (project rows)
      - 1 us, 5%, 25 nA
-     - 0.136 us, 0.063%, 0.062 nA at worst
+     - 0.126 us, 0.063%, 0.062 nA at worst
+     - schematic
      - met
    * - C1/C2 ratio error, 30 mismatch samples at tt
      - within 0.3% at 3 sigma
-     - -0.034% to +0.056% at 3 sigma, extracted core
+     - -0.034% to +0.056% at 3 sigma
+     - extracted
      - met
    * - systematic ratio error of the drawn core, mismatch off (signoff/core.toml)
      - within 0.05%
-     - +0.013% to +0.014% over the corners, extracted
+     - +0.013% to +0.014% over the corners
+     - extracted
      - met
    * - non-overlap at the switch gates
      - 1.5 to 4 ns
      - 1.91 to 3.54 ns
+     - schematic
      - met
    * - hold gate drive across the clock edges inside the hold
      - at least 90% of AVDD
      - 100% at every corner
+     - schematic
      - met
-   * - RTL testbench failures, unknown outputs after reset
+   * - RTL testbench failures against the model's vectors, unknown outputs after reset
      - 0, 0
      - 0, 0
+     - RTL
      - met
-   * - SNDR, kT/C noise, NTF peak, harmonic suppression, agreement
-     - see the specification
-     - the Python model is not built yet
-     - pending
-   * - logic flow: routing, setup and hold slack, derate
-     - see the specification
-     - the flow script is not built yet
-     - pending
+   * - logic routing violations, setup and hold slack at slow and fast with a 5% derate
+     - 0, not negative
+     - 0, 0 ns, 0.094 ns
+     - routed
+     - met
+   * - logic power at 12.288 MHz, logic leakage at typical, routed cells (project rows)
+     - 80 uW, reported, 800
+     - 79.4 uW, 218 nA, 1198 cells
+     - routed
+     - cells over, pending
 
 The power-down current is the mean over the last 1 us of a 2 us power-down, where the AVDD current is still
-falling: over the last 0.25 us it is 24.7 nA at tt, 12.3 nA at ss_cold and 52.6 nA at ff_hot (same run).
+falling. The wake-up figure judges the output between hold edges, because VOUT moves for a short time at
+every hold edge while CH joins C1 and C2. The setup slack of the logic reads exactly 0 ns because the enable
+latches of its clock gates borrow time; the clock-gating checks behind them have at least 33 ns.
 
-The wake-up figure judges the output between hold edges, because VOUT moves for a short time at every hold
-edge while CH joins C1 and C2. signoff/pending lists what is not met or not built, and the Design notes keep
-what failed on the way.
+The logic leaks 218 nA at typical (flow bench), more than the 200 nA that the analog blocks and switches
+may draw in power-down. The specification counts the logic's leakage apart, and the logic is not yet gated
+behind a header with only its power-down synchroniser always on.
+
+SNDR misses 78 dB at five of its six points and the harmonic suppression misses 20 dB at five. In both the
+limit is the second harmonic from the nodes' C(V), 4.6 to 9.0 uV over the points, which no role choice can
+shape. The model's own figures without that curvature and the analysis are in the Design notes (Model SNDR
+and the nodes' C(V)). signoff/pending lists what is not met or not built.
+
+Model
+-----
+
+The Python model in model/ converts word sequences through the core's charge balance, with the C1/C2 ratio
+error, the charge step of each switch at both references, the charge residue, the nodes' C(V), the C1 to C2
+coupling, the share and hold switches' closing shifts, the hold memory, the hold step and glitch, and the
+buffer's static transfer and settling. Its sign selector is a bit-exact copy of the logic, and the logic's
+testbench compares every frame with vectors that model/vectors.py writes. kT/C noise and the buffer's noise
+are estimates from .noise, added as powers to the in-band error. measure/model_params.py runs the block
+decks in benches/model/ on the extracted core with the real shifters, phase generator and buffer, and the
+convert bench runs the model on its own words to print the agreement.
+
+.. image:: spectrum_tt.png
+
+Output spectrum of the model at tt and 70 C with the test sine, with the selector running and with C1
+charged in every cycle, from the model bench of the make check run above.
+
+.. image:: sndr_corners.png
+
+Model SNDR at each corner and temperature end, same run.
+
+.. image:: ratio_samples.png
+
+C1/C2 ratio error of the 30 mismatch samples at tt, extracted core, same run.
+
+Logic
+-----
+
+hulda_ctrl is synthesised, placed and routed by the stock ORFS flow for ihp-sg13g2 (`make flow`, flow/),
+with slow and fast corners and a 5% derate. The registers that load only at some counts of a frame run on
+gated clocks (a latch and a gate written in the RTL), which brought the logic's power from 229.6 uW to
+79.4 uW. The activity comes from 128 frames of a sine on the routed netlist, which the flow checks against
+the RTL.
 
 Waveforms
 ---------
@@ -306,6 +399,11 @@ Waveforms
 
 VOUT of the convert bench at tt over its nine words, from the make check run above (extracted core, other
 blocks schematic). The first microseconds are the power-up and the preset.
+
+.. image:: buffer_loop.png
+
+Loop gain and phase of the buffer at tt and 70 C with its input at 0.5 V, from the buffer_ac bench of the
+make check run above (schematic buffer, extracted core as its load).
 
 .. image:: wake_tt.png
 

@@ -566,3 +566,14 @@ measured parameters it leaves 82.0 dB. The same harmonic floor bounds the suppre
 without the loop against 8.6 uV with it, 15.8 dB against 20 dB. Lowering it needs a core whose nodes carry
 less voltage-dependent capacitance, for example dummies that are off while the node floats, and is not built.
 Both rows stand in signoff/pending with their figures.
+
+Model agreement and the hold's closing shift
+--------------------------------------------
+
+The first convert run with the model (`signoff sim signoff/hulda.toml convert --corner tt`, extracted core,
+other blocks schematic) printed 156.75 uV of rms difference against 150 uV. The model's held outputs lay 53
+to 214 uV below the transistors', and more after steps down than after steps up. The model had taken the
+hold switches' closing shift as the mean of the three holds in its step deck, -147 uV, but that shift grows
+with the step that the hold makes on CH. The step deck now writes the shift against that step, and the model
+applies it as a straight line in the step. On the same convert run the difference fell to 67.9 uV, and make
+check of commit 6c16a3a gave 67.9, 41.5 and 73.4 uV at tt, ss_cold and ff_hot.

@@ -84,7 +84,7 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - The kT/C line was miscalculated. The exact recursion gives kT (1/C + 1/CH), 5.85 uV at cap bcs.
      - minor
      - Table corrected. The model uses the exact recursion.
-     - model ktc_noise_uv, not yet built.
+     - model ktc_noise_uv at every corner and temperature end (Characteristics in the datasheet).
    * - R11
      - A full-span step never reaches its final code in one sample, because the hold keeps a third of the
        old value, so settling against the code's final value reads about 11 us.
@@ -96,7 +96,9 @@ as below, and no requirement was eased. A second reading of the plan added the c
        had no term for either.
      - minor
      - Budgeted. The model takes both from block decks at each corner.
-     - model, not yet built.
+     - model. The extracted nodes' C(V) is about -41 fF/V, four times the budget, and gives 7.4 to 8.6 uV of
+       second harmonic. sndr and shaping_harmonics stand in signoff/pending (Design notes, Model SNDR and
+       the nodes' C(V)).
    * - S1
      - Coupling between the C1 and C2 nodes moves the floating node when the other is charged. The error
        has the same sign in both roles, so it is not shaped, and 6 fF gives about 71 dB. The ratio bench
@@ -105,15 +107,17 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - The array must shield the C1 and C2 nodes from each other, and the role-independent share error
        must be measured on the extracted core and taken into the model.
      - The drawn core has a grounded shield in every column gap and mirrored switch banks. signoff/core.toml
-       prints the extracted C1 to C2 coupling (2.2 fF) and the role-independent share error. The model that
-       takes them is not built yet, listed as pending.
+       prints the extracted C1 to C2 coupling (2.2 fF) and the role-independent share error. The model
+       takes the coupling, and the share error from its own step deck with the real drivers (-1.08% at tt),
+       split into switch steps, closing shifts and coupling, with a remainder under 1e-5.
    * - S2
      - Freezing the loop at every mid-scale word turns the ratio error into a fixed 300 uV error at code
        2048, which a quiet sine near mid-scale turns into harmonics.
      - serious
      - Code 2048 runs through the loop like any other code. The choice is held only from wake-up until
        the first word that is not mid-scale.
-     - rtl (mid-scale checks). The model's low-level sine is not yet built.
+     - rtl (mid-scale checks, against the model's vectors). The model prints a 4 LSB sine around
+       mid-scale: 24.4 dB of SNDR and a largest tone of 7.6 uV at tt and 25 C (model bench).
    * - S3
      - If CLK stops with PD, neither synchroniser flip-flop sees PD, the preset is skipped and wake-up
        takes about 10.1 us.
@@ -126,7 +130,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
        760 uW and logic at 80 uW would read 760 uW and pass.
      - serious
      - The routed logic's power at 12.288 MHz must be added to active_power_uw before it is judged.
-     - not built yet (logic flow), listed as pending.
+     - convert adds the flow's power at typical (79.4 uW, activity of a sine on the routed netlist) and
+       fails without it. The first routed logic drew 229.6 uW and the logic now gates its clocks.
 
 The first transistor cut was then reviewed as a whole circuit, from its netlists, decks, measurement code,
 logic and testbenches and from short block runs at the three corners. The cases W1 to W12 came from that
@@ -158,19 +163,22 @@ reading and N1 to N5 from a second reading of the changed plan.
      - The convert deck takes nine words, one warm-up word and eight judged, and runs to 14.9 us. The wake
        deck runs 13.9 us. The shifters have 13 transistors instead of 17 and the phase generator 65 instead
        of 107. Gear at reltol 1e-4 is kept, because no other setting stayed within 10 uV (Runs outside CI).
-     - make check of commit 23e94d5: 17.8 minutes in all, 124.9 CPU minutes. convert 17.0 to 17.3 minutes a
-       corner, wake 13.5, read from the run folders' file times, because report.json gives only the spec
-       check's 1040 s. The wake deck is 1.9 us longer than the 12 us aim, listed as pending.
+     - make check of commit 6c16a3a: 44.6 minutes in all, 212 CPU minutes. convert 23.3 to 23.8 minutes a
+       corner including 4 to 5 minutes of the model's block decks, wake 14.7 to 15.2, model 4.3 to 5.0 at
+       each point, read from the run folders' file times (Runs outside CI, Run times of make check). The
+       wake deck is 1.9 us longer than the 12 us aim and convert over its 20-minute aim, listed as pending.
    * - W3, N3
      - At PD release VOUT jumps to 1.59 V and AVDD draws 4 mA. The start-up injector stays on, and the
        output source floods the load with the driver gate clamped low.
      - serious
      - The injector is lifted through a small MIM capacitor from pdb and turned off by a mirrored copy of
        the reference, and the buffer has a 20 uA tail with a 3.75 pF Miller capacitor that slews gently.
-       The driver gate still starts from VSS, without a replica of its bias.
+       For about 0.8 us after the release the driver gate is tied to a diode replica of the driver, fed by a
+       quarter of the output source, so the Miller capacitor is charged to the driver's bias before VOUT
+       moves.
      - bias_startup prints the start-up time, the peak and the overshoot, with project rows. Project row
-       vout_peak on the wake bench (at most VREFP + 50 mV): see Characteristics in the datasheet; ss_cold
-       is unmet and stands in signoff/pending.
+       vout_peak on the wake bench (at most VREFP + 50 mV): 0.696 V at tt, 0.693 V at ss_cold and 0.699 V
+       at ff_hot in make check of commit 6c16a3a, against 0.787 V at ss_cold without the replica.
    * - W4
      - The hold switches have dummies on the C1 and C2 side only, which gives about -10 mV of offset,
        +0.45% of gain and a 10 mV dip at each hold edge.

@@ -239,10 +239,11 @@ the clock running.
 Run times of make check
 -----------------------
 
-One `.ci/run` on a clean clone of commit 23e94d5, with an empty HOME, took 17.8 minutes on eight cores and
-124.9 CPU minutes. signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS. report.json gives
-the spec check as 1040 s and no time for each run, so the times below are the spans between each run
-folder's deck and its log, with the runs sharing the eight cores.
+One `.ci/run` on a clean clone of commit 6c16a3a, with an empty HOME, took 44.6 minutes on eight cores and
+212 CPU minutes. signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS. report.json gives
+the spec check as 1656 s and the planted faults as 803 s, and no time for each run, so the times below are the
+spans between each run folder's first and last file, with the runs sharing the eight cores. The convert bench
+now runs the model's block decks after its own deck, which adds 4 to 5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -251,22 +252,27 @@ folder's deck and its log, with the runs sharing the eight cores.
      - tt
      - ss_cold
      - ff_hot
-   * - convert
-     - 17.1 min
-     - 17.3 min
-     - 17.0 min
+   * - convert, with the model's decks
+     - 23.8 min
+     - 23.7 min
+     - 23.3 min
    * - wake
-     - 13.5 min
-     - 13.5 min
-     - 13.5 min
+     - 14.7 min
+     - 15.2 min
+     - 14.9 min
+   * - model, -10 and 70 C
+     - 5.0 and 4.4 min
+     - 4.8 and 4.3 min
+     - 5.0 and 4.6 min
    * - phase
-     - 1.6 min
-     - 1.6 min
      - 1.8 min
-   * - buffer_settle, each temperature end
-     - 2.0 to 2.1 min
-     - 1.8 to 2.1 min
-     - 1.7 to 2.3 min
+     - 1.8 min
+     - 1.8 min
 
-The 30 ratio samples took about 24 s each and the 30 buffer offset samples about 5 s each. The other block
-benches take a few seconds a run.
+`make flow` took about 3 minutes of that run before signoff started. The planted fault with CH of one unit
+reruns the model at its six points. The 30 ratio samples took about 24 s each and the 30 buffer offset
+samples about 5 s each. The whole run is over the 40-minute aim and over the 200 CPU minutes that a two-core
+machine allows within CI's time, and signoff/pending keeps the run-time item.
+
+The runs above in this document that name an earlier commit were made before the buffer's driver-gate
+replica and the phase generator's latch clear, and were not repeated.

@@ -61,7 +61,7 @@ def plot_sndr(values_csv, title, output):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.bar(range(len(entries)), [float(entry["value"]) for entry in entries])
     axis.axhline(78, color="red", linewidth=0.8, label="78 dB")
-    axis.set_xticks(range(len(entries)), labels, fontsize=7)
+    axis.set_xticks(range(len(entries)), labels, fontsize=7, rotation=20)
     axis.set_ylabel("SNDR (dB)")
     axis.set_ylim(70, 90)
     axis.legend(fontsize=7)
@@ -69,10 +69,15 @@ def plot_sndr(values_csv, title, output):
     save(figure, output)
 
 
-def plot_ratio(values_csv, title, output):
-    values = [float(entry["value"]) for entry in table_rows(values_csv, "ratio_error")]
+def plot_ratio(ratio_runs, title, output):
+    values = []
+    for log in sorted(Path(ratio_runs).glob("tt_sample_*/run.log")):
+        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("ratio_error_pct")]
+        if len(found) != 1:
+            raise SystemExit(f"{log} holds {len(found)} ratio_error_pct lines")
+        values.append(float(found[0]))
     if len(values) < 2:
-        raise SystemExit(f"no ratio_error samples in {values_csv}")
+        raise SystemExit(f"no ratio samples under {ratio_runs}")
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.hist(values, bins=12)
     axis.set_xlabel("C1/C2 ratio error (%)")
@@ -116,7 +121,7 @@ def main(run_folder, doc_folder):
     plot_loop(spec / "buffer_ac" / "tt_temp_70" / "buffer_loop.txt",
               "buffer loop at tt and 70 C, input at 0.5 V, schematic buffer, extracted core", doc / "buffer_loop.png")
     plot_sndr(spec / "values.csv", "model SNDR at each corner and temperature end", doc / "sndr_corners.png")
-    plot_ratio(spec / "values.csv", "ratio error over the mismatch samples at tt, extracted core",
+    plot_ratio(spec / "ratio", "ratio error over the 30 mismatch samples at tt, extracted core",
                doc / "ratio_samples.png")
     plot_spectrum(spec / "model" / "tt_temp_70" / "model_params.json",
                   "model output spectrum at tt and 70 C, ratio error 0.3% beyond the systematic one",

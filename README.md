@@ -30,38 +30,46 @@ capacitors are joined to a 16 pF hold capacitor for three clocks, and a unity-ga
 ## Results
 
 The core is drawn and every bench simulates its extracted netlist (capacitance only). The other blocks are
-schematic, with junction areas and estimated wire loads. The figures come from one `.ci/run` (`make check`)
-on a clean clone of commit 23e94d5 with an empty HOME, which took 17.8 minutes on eight cores and 124.9 CPU
-minutes. signoff/hulda.toml ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
+schematic, with junction areas and estimated wire loads. The model figures come from the Python model, whose
+parameters are measured by its own block decks at the same corner and temperature. The logic's figures come
+from its routed layout. Every figure comes from one `.ci/run` (`make check`) on a clean clone of commit
+6c16a3a with an empty HOME, which took 44.6 minutes on eight cores and 212 CPU minutes. signoff/hulda.toml
+ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
 
-| Figure | Limit | Result | Status |
-|---|---|---|---|
-| held-output error after the fit, eight judged words | at most 1 LSB | 0.566 LSB at tt, 0.502 LSB at ss_cold, 0.634 LSB at ff_hot | met |
-| offset at mid-scale, untrimmed | reported | -2.09 mV at tt, -1.42 mV at ss_cold, -2.92 mV at ff_hot | reported |
-| gain error, untrimmed | reported | +0.071% at tt, +0.051% at ss_cold, +0.093% at ff_hot | reported |
-| active power at tt, 768 kS/s | at most 800 uW | 677 uW (670 from AVDD, 8 from DVDD), without the logic | met, logic pending |
-| wake-up to 100 uV of the final held output | at most 10 us | 4.37 us at tt, 2.75 us at ss_cold, 4.37 us at ff_hot | met |
-| output peak after the PD release (project row) | at most VREFP + 50 mV | 0.736 V at tt, 0.787 V at ss_cold, 0.692 V at ff_hot | not met at ss_cold, pending |
-| power-down current, both supplies | at most 200 nA | 38.1 nA at tt, 25.8 nA at ss_cold, 75.1 nA at ff_hot | met |
-| buffer phase margin, -10 and 70 C | at least 60 degrees | 96.5 degrees at worst (ff_hot, -10 C) | met |
-| buffer settling to 50 uV | at most 0.6 us | 0.347 us at worst (ss_cold, 70 C) | met |
-| buffer driver current at 0.7 V (project row) | at least 70 uA | 79.8 uA at worst (ss_cold, -10 C) | met |
-| buffer noise in band on CH, estimate from .noise (project row) | at most 4 uV | 3.28 uV at worst (ss_cold, 70 C) | met |
-| buffer harmonics of the test sine, static transfer (project row) | at most 1.5 uV | 0.128 uV at worst (ff_hot, 70 C) | met |
-| buffer input offset, 30 mismatch samples at tt (project row) | reported | -1.98 mV to +1.32 mV at 3 sigma | reported |
-| bias current after a ramp and after PD | at least 1 uA | 3.98 uA at worst (ss_cold, -10 C) | met |
-| bias start-up, overshoot, power-down current (project rows) | 1 us, 5%, 25 nA | 0.136 us, 0.063%, 0.062 nA at worst | met |
-| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | -0.034% to +0.056% at 3 sigma, extracted core | met |
-| systematic ratio error of the drawn core, mismatch off (signoff/core.toml) | within 0.05% | +0.013% to +0.014% over the corners, extracted | met |
-| non-overlap at the switch gates | 1.5 to 4 ns | 1.91 to 3.54 ns | met |
-| hold gate drive across the clock edges inside the hold | at least 90% of AVDD | 100% at every corner | met |
-| RTL testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | met |
-| SNDR, kT/C noise, NTF peak, harmonic suppression, agreement | see the specification | the Python model is not built yet | pending |
-| logic flow: routing, setup and hold slack, derate | see the specification | the flow script is not built yet | pending |
+| Figure | Limit | Result | View | Status |
+|---|---|---|---|---|
+| in-band SNDR, 0.71-span sine, 0.3% ratio error beyond the systematic one | at least 78 dB | 76.26 to 78.05 dB over the corners at -10 and 70 C, 76.26 dB at ff_hot and 70 C | model | not met, pending |
+| in-band kT/C noise, estimate | at most 7 uV | 4.51 to 5.66 uV | model | met |
+| NTF peak gain | at most 1.5 | 1.462 | model | met |
+| harmonic suppression by the shaping loop | at least 20 dB | 15.31 to 21.20 dB | model | not met, pending |
+| model against transistors, held outputs of the eight judged words | at most 150 uV rms | 67.9 uV at tt, 41.5 uV at ss_cold, 73.4 uV at ff_hot | model, extracted | met |
+| held-output error after the fit, eight judged words | at most 1 LSB | 0.569 LSB at tt, 0.504 LSB at ss_cold, 0.635 LSB at ff_hot | extracted | met |
+| offset at mid-scale, untrimmed | reported | -2.09 mV at tt, -1.42 mV at ss_cold, -2.92 mV at ff_hot | extracted | reported |
+| gain error, untrimmed | reported | +0.070% at tt, +0.051% at ss_cold, +0.092% at ff_hot | extracted | reported |
+| active power at tt, 768 kS/s, with the routed logic | at most 800 uW | 756.5 uW (677.1 uW analog and phase generator, 79.4 uW logic) | extracted, routed | met |
+| wake-up to 100 uV of the final held output | at most 10 us | 4.37 us at tt, 2.75 us at ss_cold, 4.37 us at ff_hot | extracted | met |
+| output peak after the PD release (project row) | at most VREFP + 50 mV | 0.696 V at tt, 0.693 V at ss_cold, 0.699 V at ff_hot | extracted | met |
+| power-down current, both supplies | at most 200 nA | 38.2 nA at tt, 25.8 nA at ss_cold, 75.4 nA at ff_hot | extracted | met |
+| buffer phase margin, -10 and 70 C | at least 60 degrees | 96.3 degrees at worst (ff_hot, -10 C) | schematic | met |
+| buffer settling to 50 uV | at most 0.6 us | 0.346 us at worst (ss_cold, 70 C) | schematic | met |
+| buffer driver current at 0.7 V (project row) | at least 70 uA | 79.8 uA at worst (ss_cold, -10 C) | schematic | met |
+| buffer noise in band on CH, estimate from .noise (project row) | at most 4 uV | 3.28 uV at worst (ss_cold, 70 C) | schematic | met |
+| buffer harmonics of the test sine, static transfer (project row) | at most 1.5 uV | 0.128 uV at worst (ff_hot, 70 C) | schematic | met |
+| buffer input offset, 30 mismatch samples at tt (project row) | reported | -1.98 mV to +1.32 mV at 3 sigma | schematic | reported |
+| bias current after a ramp and after PD | at least 1 uA | 3.98 uA at worst (ss_cold, -10 C) | schematic | met |
+| bias start-up, overshoot, power-down current (project rows) | 1 us, 5%, 25 nA | 0.126 us, 0.063%, 0.062 nA at worst | schematic | met |
+| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | -0.034% to +0.056% at 3 sigma | extracted | met |
+| systematic ratio error of the drawn core, mismatch off (signoff/core.toml) | within 0.05% | +0.013% to +0.014% over the corners | extracted | met |
+| non-overlap at the switch gates | 1.5 to 4 ns | 1.91 to 3.54 ns | schematic | met |
+| hold gate drive across the clock edges inside the hold | at least 90% of AVDD | 100% at every corner | schematic | met |
+| RTL testbench failures against the model's vectors, unknown outputs after reset | 0, 0 | 0, 0 | RTL | met |
+| logic routing violations, setup and hold slack at slow and fast with a 5% derate | 0, not negative | 0, 0 ns, 0.094 ns | routed | met |
+| logic power at 12.288 MHz, logic leakage at typical, routed cells (project rows) | 80 uW, reported, 800 | 79.4 uW, 218 nA, 1198 cells | routed | cells over, pending |
 
-The wake-up figure judges the output between hold edges, because VOUT moves for a short time at every hold
-edge while CH joins C1 and C2. signoff/pending lists what is not met or not built, including the cases of the
-design review that are still open, and the Design notes keep what failed on the way.
+The setup slack reads exactly 0 ns because the enable latches of the logic's clock gates borrow time; the
+clock-gating checks behind them have at least 33 ns. The logic's leakage is more than the analog blocks'
+power-down budget, which it does not count against. signoff/pending lists what is not met or not built, and
+the Design notes keep what failed on the way.
 
 ## Ports
 
@@ -96,13 +104,15 @@ yet, which `make check` prints.
 | `make layout` | the core's GDS from layout/hulda_core.py, into build/gds/ |
 | `make outside` | the runs kept out of CI (charge residue, AVDD before DVDD, DVDD removal, wake-up with the clock stopped) |
 | `make crossings` | the block benches at supply, temperature and passive crossings of the corners, outside CI |
+| `make flow` | the logic through the stock ORFS flow, into build/flow/ (about 3 minutes) |
 | `make plots` | the datasheet pictures from the run folders of the last `make check`, with matplotlib |
 
-The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python
+The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with ORFS in $FLOW_HOME, Magic, Netgen, KLayout's Python
 module ($PYTHON_EXE, or the klayout package from PyPI), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy,
 scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
-A whole `make check` takes about 18 minutes on eight cores and about 125 CPU minutes. The longest runs are the
-convert bench (about 17 minutes a corner) and the wake bench (about 13.5 minutes a corner).
+A whole `make check` takes about 45 minutes on eight cores and about 212 CPU minutes, over the 40-minute aim.
+The longest runs are the convert bench (about 24 minutes a corner, with the model's block decks), the wake
+bench (about 15 minutes a corner) and the model bench (about 5 minutes at each of its six points).
 
 ## Layout of the tree
 
