@@ -36,13 +36,13 @@ cwn1 n1 vss 4f ; driver gate route past the pair
 * already sinks about its operating current when the output source turns on, and vout can't run
 * past ch open-loop. the replica's own supply is cut once x is high
 xmpx x ibias avdd avdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.25 uA, x crosses the inverter about 0.6 us after the bias flows
-xcx x vss cap_cmim w=18u l=18u ; 0.5 pF
+xcx x vss cap_cmim w=18u l=18u ; 0.5 pF, with xmpx holds the replica about 0.8 us after the release at ss_cold
 xmnx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; empties x in power-down
 xmpp pre x avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, the slow ramp on x crosses it
 xmnp pre x vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, the slow ramp on x crosses it
 xmps rs x avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.36p ps=10.7u pd=8.68u ; replica supply, off once x is high
 xmpr rep ibias rs avdd sg13_hv_pmos w=28u l=2u ng=7 as=5.1p ad=4.8p ps=33u pd=30.5u ; 35 uA, a quarter of mp7, charges cc to the driver's bias within 0.1 us
-xmnr rep rep vss vss sg13_hv_nmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=20.8u pd=17.7u ; mn6 then sinks about 130 uA, so vout rests below the held value until the loop lifts it
+xmnr rep rep vss vss sg13_hv_nmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=20.8u pd=17.7u ; small enough that vout rests within 8 mV of ch while tied, 20u left it 30 mV above at ff_hot
 xmns n1 pre rep vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ties n1 to the replica while pre is high
 
 * power-down clamp

@@ -109,7 +109,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - The drawn core has a grounded shield in every column gap and mirrored switch banks. signoff/core.toml
        prints the extracted C1 to C2 coupling (2.2 fF) and the role-independent share error. The model
        takes the coupling, and the share error from its own step deck with the real drivers (-1.08% at tt),
-       split into switch steps, closing shifts and coupling, with a remainder under 1e-5.
+       split into switch steps, closing shifts and coupling, with a remainder under 1e-5 (model bench at tt
+       and 25 C, `signoff sim signoff/hulda.toml model --corner tt --at temp=25`).
    * - S2
      - Freezing the loop at every mid-scale word turns the ratio error into a fixed 300 uV error at code
        2048, which a quiet sine near mid-scale turns into harmonics.
@@ -117,7 +118,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - Code 2048 runs through the loop like any other code. The choice is held only from wake-up until
        the first word that is not mid-scale.
      - rtl (mid-scale checks, against the model's vectors). The model prints a 4 LSB sine around
-       mid-scale: 24.4 dB of SNDR and a largest tone of 7.6 uV at tt and 25 C (model bench).
+       mid-scale: 24.2 to 25.0 dB of SNDR and a largest tone of 7.6 to 7.9 uV over the corners at -10 and
+       70 C (model bench, make check of commit 6c16a3a).
    * - S3
      - If CLK stops with PD, neither synchroniser flip-flop sees PD, the preset is skipped and wake-up
        takes about 10.1 us.
@@ -131,7 +133,8 @@ as below, and no requirement was eased. A second reading of the plan added the c
      - serious
      - The routed logic's power at 12.288 MHz must be added to active_power_uw before it is judged.
      - convert adds the flow's power at typical (79.4 uW, activity of a sine on the routed netlist) and
-       fails without it. The first routed logic drew 229.6 uW and the logic now gates its clocks.
+       fails without it: 756.5 uW at tt in make check of commit 6c16a3a. The first routed logic drew
+       229.6 uW, and the logic now gates its clocks.
 
 The first transistor cut was then reviewed as a whole circuit, from its netlists, decks, measurement code,
 logic and testbenches and from short block runs at the three corners. The cases W1 to W12 came from that

@@ -293,16 +293,17 @@ def share_events(waves, curves):
     return events
 
 
-def share_steps(waves, events):
-    points = {"n1": [], "n2": []}
+def opening_steps(waves, events, level, nodes):
+    """Each node's step when the switch opens, against the level before it: "shared" or "held"."""
+    points = {node: [] for node in nodes}
     for event in events:
         if event["read"] is None:
             continue
         for node in points:
-            step = waves.at(node, event["read"]) - event["shared"]
-            points[node].append((event["shared"], check_step(step, f"share step on {node}")))
-    if len(points["n1"]) < 2:
-        raise MeasurementError(f"{len(points['n1'])} share steps read, 2 needed")
+            step = waves.at(node, event["read"]) - event[level]
+            points[node].append((event[level], check_step(step, f"{level} step on {node}")))
+    if len(points[nodes[0]]) < 2:
+        raise MeasurementError(f"{len(points[nodes[0]])} {level} steps read, 2 needed")
     return {node: merged(values) for node, values in points.items()}
 
 
@@ -393,19 +394,6 @@ def holds(waves, curves):
     return events
 
 
-def hold_steps(waves, events):
-    points = {"ch": [], "n1": [], "n2": []}
-    for event in events:
-        if event["read"] is None:
-            continue
-        for node in points:
-            step = waves.at(node, event["read"]) - event["held"]
-            points[node].append((event["held"], check_step(step, f"hold step on {node}")))
-    if len(points["ch"]) < 2:
-        raise MeasurementError(f"{len(points['ch'])} hold steps read, 2 needed")
-    return {node: merged(values) for node, values in points.items()}
-
-
 def settle_and_glitch(waves, events):
     """Buffer settling and glitch area on the largest hold step that has a hold after it."""
     if len(events) < 2:
@@ -477,9 +465,9 @@ def transient_parameters(path, vdd, curves):
         "share_error": share_error,
         "residue": residue(waves),
         "step": charge_steps(waves),
-        "share_step": share_steps(waves, shares),
+        "share_step": opening_steps(waves, shares, "shared", ("n1", "n2")),
         "reset_step": reset_steps(waves),
-        "hold_step": hold_steps(waves, hold_events),
+        "hold_step": opening_steps(waves, hold_events, "held", ("ch", "n1", "n2")),
         "share_close_shift": closing_shifts(shares, "shared"),
         "hold_close_shift": closing_shifts(hold_events, "held"),
         "hold_close_step": hold_close_steps(hold_events),

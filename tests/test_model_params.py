@@ -6,8 +6,8 @@ import pytest
 
 from measure import model_params
 from measure.measure import MeasurementError
-from measure.model_params import (WAVES, assemble, buffer_transfer, core_view, parse_capacitance, parse_noise,
-                                  transient_parameters)
+from measure.model_params import (WAVES, assemble, buffer_transfer, core_view, hold_close_steps,
+                                  parse_capacitance, parse_noise, transient_parameters)
 
 PERIOD = 1 / 12.288e6
 STEP = 0.25e-9
@@ -167,8 +167,19 @@ def test_reset_share_and_hold_steps(parameters):
         assert all(value == pytest.approx(step, abs=1e-7) for _, value in points)
 
     # the ideal core loses no charge when a switch closes
-    for key in ("share_close_shift", "hold_close_shift"):
+    for key in ("share_close_shift", "hold_close_shift", "hold_close_step"):
         assert all(abs(value) < 1e-7 for _, value in parameters[key])
+    assert len(parameters["hold_close_step"]) >= 2
+
+
+def test_hold_close_steps_known_answer():
+    events = [{"clean": True, "ch_before": 0.5, "conserved": 0.6, "held": 0.6 - 150e-6},
+              {"clean": True, "ch_before": 0.6, "conserved": 0.4, "held": 0.4 - 250e-6},
+              {"clean": False, "ch_before": 0.4, "conserved": 0.45, "held": 0.45 + 1e-3}]
+    assert hold_close_steps(events) == [[pytest.approx(-0.2), pytest.approx(-250e-6)],
+                                        [pytest.approx(0.1), pytest.approx(-150e-6)]]
+    with pytest.raises(MeasurementError):
+        hold_close_steps(events[:1] + events[2:])
 
 
 def test_ratio_and_share_error_known(parameters):
