@@ -18,8 +18,8 @@ vrefn vrefn_src 0 0.3
 rrefn vrefn_src vrefn 50
 vgate_on gate_on 0 {vdd}
 vgate_off gate_off 0 0
-xcore vrefp vrefn inp gate_on gate_off gate_off gate_on gate_off gate_on gate_off gate_on
-+ gate_on gate_off gate_off gate_on gate_on gate_off 0 hulda_core
+xcore vrefp vrefn inp gate_on gate_off gate_off gate_off
++ gate_on gate_off gate_off gate_on gate_off avdd 0 hulda_core
 
 xbias ibias pd avdd 0 hulda_bias
 xbuf inp out out ibias pd avdd 0 hulda_buf

@@ -15,8 +15,8 @@ rrefn vrefn_src vrefn 50
 * core between conversions: hold switches open, reset closed
 vgate_on gate_on 0 {vdd}
 vgate_off gate_off 0 0
-xcore vrefp vrefn ch gate_off gate_on gate_off gate_on gate_off gate_on gate_off gate_on
-+ gate_off gate_on gate_on gate_off gate_off gate_on 0 hulda_core
+xcore vrefp vrefn ch gate_off gate_off gate_off gate_off
++ gate_off gate_on gate_on gate_off gate_on avdd 0 hulda_core
 
 * the inductor sets the held level at dc without adding noise, and resonates with ch near 1.3 hz,
 * far below the band, so ch floats from 20 hz up as it does while the hold is open

@@ -56,8 +56,8 @@ xls_c2n idle pd_av g_c2n g_c2nb dvdd avdd 0 hulda_ls
 xls_sh hd pd_av g_sh g_shb dvdd avdd 0 hulda_ls
 xls_rs rs pd_av g_rs g_rsb dvdd avdd 0 hulda_ls
 xls_hd hd pd_av g_hd g_hdb dvdd avdd 0 hulda_ls
-xcore vrefp vrefn ch g_c1p g_c1pb g_c1n g_c1nb g_c2p g_c2pb g_c2n g_c2nb
-+ g_sh g_shb g_rs g_rsb g_hd g_hdb 0 hulda_core
+xcore vrefp vrefn ch g_c1p g_c1n g_c2p g_c2n
++ g_sh g_shb g_rs g_hd g_hdb avdd 0 hulda_core
 xbias ibias pd_av avdd 0 hulda_bias
 xbuf ch vout vout ibias pd_av avdd 0 hulda_buf
 cload vout 0 10p

@@ -2,13 +2,14 @@ hulda_core capacitor ratio by charge sharing with the roles swapped, gates drive
 .include design/hulda_core.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
+vavdd avdd 0 {vdd}
 vrefp vrefp_src 0 0.7
 rrefp vrefp_src vrefp 50
 vrefn vrefn_src 0 0.3
 rrefn vrefn_src vrefn 50
 
 * switch gates at avdd levels with 1 ns edges through 100 ohm, about a shifter's output stage,
-* each with its complement for the dummies; c1 charged first, c2 in the second pass
+* each with its complement for the dummies that need it; c1 charged first, c2 in the second pass
 .subckt gates on off hi=3.3 t1=0 t2=0 t3=0 t4=0
 von on_src 0 pwl(0 0 {t1} 0 {t1 + 1n} {hi} {t2} {hi} {t2 + 1n} 0 {t3} 0 {t3 + 1n} {hi} {t4} {hi} {t4 + 1n} 0)
 ron on_src on 100
@@ -24,8 +25,8 @@ xsh g_sh g_shb gates hi={vdd} t1=300n t2=340n t3=700n t4=740n
 vidle idle 0 0
 vidleb idleb 0 {vdd}
 
-xcore vrefp vrefn ch g_c1p g_c1pb idle idleb g_c2p g_c2pb idle idleb
-+ g_sh g_shb g_rs g_rsb idle idleb 0 hulda_core
+xcore vrefp vrefn ch g_c1p idle g_c2p idle
++ g_sh g_shb g_rs idle idleb avdd 0 hulda_core
 
 .control
 set num_threads=1

@@ -60,17 +60,12 @@ xlssh sw_share pd_av o_sh b_sh vdd_sw avdd 0 hulda_ls
 xlshd sw_hold pd_av o_hd b_hd vdd_sw avdd 0 hulda_ls
 xlspd run 0 run_av pd_av dvdd avdd 0 hulda_ls
 
-* switch gate loads
+* switch gate loads; the charge and reset complements drive no dummy
 co_c1p o_c1p 0 0.4p
-cb_c1p b_c1p 0 0.4p
 co_c1n o_c1n 0 0.4p
-cb_c1n b_c1n 0 0.4p
 co_c2p o_c2p 0 0.4p
-cb_c2p b_c2p 0 0.4p
 co_c2n o_c2n 0 0.4p
-cb_c2n b_c2n 0 0.4p
 co_rst o_rst 0 0.4p
-cb_rst b_rst 0 0.4p
 co_sh o_sh 0 0.4p
 cb_sh b_sh 0 0.4p
 co_hd o_hd 0 0.4p

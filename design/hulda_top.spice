@@ -18,25 +18,20 @@ xls_pd run dvdd_lost run_av pd_av dvdd avdd vss hulda_ls
 * forces pd_av when dvdd is gone while avdd stays up
 xdet dvdd_lost dvdd avdd vss hulda_det
 
-xcore vrefp vrefn ch g_c1p g_c1pb g_c1n g_c1nb g_c2p g_c2pb g_c2n g_c2nb
-+ g_sh g_shb g_rs g_rsb g_hd g_hdb vss hulda_core
+xcore vrefp vrefn ch g_c1p g_c1n g_c2p g_c2n
++ g_sh g_shb g_rs g_hd g_hdb avdd vss hulda_core
 
 xbias ibias pd_av avdd vss hulda_bias
 xbuf ch vout vout ibias pd_av avdd vss hulda_buf
 
 * gate wires run the width of the array
 cw_c1p g_c1p vss 30f
-cw_c1pb g_c1pb vss 30f
 cw_c1n g_c1n vss 30f
-cw_c1nb g_c1nb vss 30f
 cw_c2p g_c2p vss 30f
-cw_c2pb g_c2pb vss 30f
 cw_c2n g_c2n vss 30f
-cw_c2nb g_c2nb vss 30f
 cw_sh g_sh vss 30f
 cw_shb g_shb vss 30f
 cw_rs g_rs vss 40f
-cw_rsb g_rsb vss 40f
 cw_hd g_hd vss 40f
 cw_hdb g_hdb vss 40f
 cw_pd pd_av vss 60f

@@ -53,14 +53,35 @@ def node_figures(capacitors):
     return coupling, wiring["n1"], wiring["n2"]
 
 
+def hold_couplings(capacitors, ground="vss"):
+    """Extracted capacitance between CH and each other net but ground, in farad."""
+    couplings = {}
+    for first, second, value in capacitors:
+        if "ch" in (first, second) and first != second:
+            other = second if first == "ch" else first
+            if other != ground:
+                couplings[other] = couplings.get(other, 0.0) + value
+    return couplings
+
+
 def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise MeasurementError("SIGNOFF_NETLIST does not name a file")
-    coupling, first, second = node_figures(cell_capacitors(Path(netlist).read_text().splitlines()))
+    capacitors = cell_capacitors(Path(netlist).read_text().splitlines())
+    coupling, first, second = node_figures(capacitors)
     print(f"c12_ff = {coupling * 1e15:.4f}")
     print(f"n1_wiring_ff = {first * 1e15:.4f}")
     print(f"n2_wiring_ff = {second * 1e15:.4f}")
+
+    # the hold capacitor floats through the next conversion, so every net that moves then counts
+    couplings = hold_couplings(capacitors)
+    for net in ("vrefp", "vrefn", "n1", "n2", "hd", "hdb"):
+        print(f"ch_{net}_ff = {couplings.get(net, 0.0) * 1e15:.4f}")
+    worst = max(couplings, key=couplings.get) if couplings else None
+    if worst:
+        print(f"largest coupling of ch is to {worst}")
+    print(f"ch_coupling_max_ff = {(couplings[worst] if worst else 0.0) * 1e15:.4f}")
 
 
 if __name__ == "__main__":

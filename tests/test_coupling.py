@@ -1,6 +1,6 @@
 import pytest
 
-from measure.coupling import cell_capacitors, node_figures
+from measure.coupling import cell_capacitors, hold_couplings, node_figures
 from measure.measure import MeasurementError
 
 NETLIST = """* extracted
@@ -38,3 +38,20 @@ def test_schematic_without_wiring_fails():
     schematic = ".subckt hulda_core n1 n2 vss\nX0 n1 g n2 vss sg13_hv_nmos\n.ends\n"
     with pytest.raises(MeasurementError):
         node_figures(cell_capacitors(schematic.splitlines()))
+
+
+HOLD = """.subckt hulda_core ch n1 n2 vrefp hd vss
+C1 ch vrefp 0.4f
+C2 vrefp ch 0.2f
+C3 n1 ch 0.1f
+C4 ch vss 9f
+C5 hd n2 3f
+.ends
+"""
+
+
+def test_hold_couplings_sum_both_orders_and_leave_ground_out():
+    couplings = hold_couplings(cell_capacitors(HOLD.splitlines()))
+    assert set(couplings) == {"vrefp", "n1"}
+    assert couplings["vrefp"] == pytest.approx(0.6e-15)
+    assert couplings["n1"] == pytest.approx(0.1e-15)

@@ -15,8 +15,8 @@ vgate_on gate_on_src 0 {vdd}
 rgate_on gate_on_src gate_on 100
 vgate_off gate_off_src 0 0
 rgate_off gate_off_src gate_off 100
-xcore vrefp vrefn ch gate_off gate_on gate_off gate_on gate_off gate_on gate_off gate_on
-+ gate_off gate_on gate_off gate_on gate_off gate_on 0 hulda_core
+xcore vrefp vrefn ch gate_off gate_off gate_off gate_off
++ gate_off gate_on gate_off gate_off gate_on avdd 0 hulda_core
 
 * each node held by its own source, whose current gives the node's capacitance
 * ngspice joins the top-level node xcore.n1 to the core's own n1 when it flattens the netlist

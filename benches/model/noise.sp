@@ -15,8 +15,8 @@ vgate_on gate_on_src 0 {vdd}
 rgate_on gate_on_src gate_on 100
 vgate_off gate_off_src 0 0
 rgate_off gate_off_src gate_off 100
-xcore vrefp vrefn ch gate_off gate_on gate_off gate_on gate_off gate_on gate_off gate_on
-+ gate_off gate_on gate_on gate_off gate_off gate_on 0 hulda_core
+xcore vrefp vrefn ch gate_off gate_off gate_off gate_off
++ gate_off gate_on gate_on gate_off gate_on avdd 0 hulda_core
 
 * the inductor sets the held level at dc and resonates with ch near 1.3 hz, far below the band,
 * so ch floats from 20 hz up as it does while the hold is open
