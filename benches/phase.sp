@@ -87,9 +87,12 @@ let tper = 1/12.288e6
 let tpd = 21*tper + 20e-9
 let failed = 0
 
-* a switch conducts while out is high or outb is low
-foreach x c1p c1n c2p c2n rst sh hd
+* a share or hold switch counts as closed while out is high or its dummies' outb is low
+foreach x sh hd
   let c_$x = (v(o_$x) + va - v(b_$x) + abs(v(o_$x) - va + v(b_$x)))/2
+end
+foreach x c1p c1n c2p c2n rst
+  let c_$x = v(o_$x)
 end
 
 let gap_min = 1
