@@ -577,3 +577,27 @@ hold switches' closing shift as the mean of the three holds in its step deck, -1
 with the step that the hold makes on CH. The step deck now writes the shift against that step, and the model
 applies it as a straight line in the step. On the same convert run the difference fell to 67.9 uV, and make
 check of commit 6c16a3a gave 67.9, 41.5 and 73.4 uV at tt, ss_cold and ff_hot.
+
+Dummies and the nodes' C(V)
+---------------------------
+
+The charge and reset switches open at a fixed reference, so their channel charge leaves a constant shift,
+and their dummies only added C(V) to the nodes, because a dummy is on while its switch is off and its
+channel charge follows the floating node through the body effect. They were removed, and the share and hold
+switches, which open at a signal-dependent voltage, keep theirs. On the schematic core the nodes then still
+fell 17.2 to 19.5 fF/V from 0.3 to 0.7 V over the three corners at -10 and 70 C (`signoff sim
+signoff/hulda.toml nodes --schematic` with the PMOS below at its smallest).
+
+The PMOS half of the share gate is kept off, with its gate and well on AVDD, to add p+/n-well junctions
+whose capacitance rises with the node voltage. With 2.5 to 3.1 V of reverse bias these junctions have a
+small slope. Five fingers of 16 um, 17.6 um2 on each node, moved the slope by only +1.3 fF/V at tt and 70 C,
+so the device has 21 fingers of 68 um. Its share of the slope is largest at ss_cold, where AVDD is lowest,
+and smallest at ff_hot, so the size is chosen for the least slope at the worst point. On the schematic core
+the nodes then give -3.89 to +2.26 fF/V over the six points. No terminal of this PMOS is on a reference, so
+VREFP can't forward-bias its well while AVDD ramps, which is what removed the PMOS halves of the first cut.
+
+The phase bench counted a switch as closed while its complement output was low, because that output drove
+its dummy. Without the charge and reset dummies those complements drive nothing, and with their 0.4 pF
+loads removed the bench read 1.19 ns of non-overlap at ff_hot from edges that no switch sees. It now judges
+the charge and reset switches on their own gates and gives 2.01 to 3.66 ns over the corners (`signoff sim
+signoff/hulda.toml phase`, schematic).
