@@ -1,4 +1,5 @@
-"""Layout of hulda_core: C1 and C2 interleaved with a ring of dummies, CH beside, switch banks mirrored."""
+"""Layout of hulda_core: C1 and C2 interleaved with a ring of dummies, CH beside, switch banks mirrored,
+the share gate's PMOS half on the middle line."""
 
 import os
 import sys
@@ -13,7 +14,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0),
-    "tm2": (134, 0),
+    "tm2": (134, 0), "nwell": (31, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 
@@ -36,13 +37,12 @@ HEIGHT = (ROWS - 1) * PITCH + UNIT
 
 # switch banks, built for C1 below the array and mirrored for C2 above it
 DEVICE_Y = -30.0
-BUS_TOP = -33.0
+BUS_TOP = -35.0
 BUS_PITCH = 1.6
 BUS_WIDTH = 0.6
 BUS_LEFT = -36.0
-BUSES = ["n", "shield", "ch", "vrefp", "vrefn", "cp", "cpb", "cn", "cnb", "rs", "rsb", "hd", "hdb", "shb", "vss"]
-TRUNKS = {"vrefp": -8.0, "vrefn": -10.0, "rs": -12.0, "rsb": -14.0, "hd": -16.0, "hdb": -18.0,
-          "shb": -20.0, "vss": -4.0}
+BUSES = ["n", "vrefp", "vrefn", "cp", "cn", "rs", "hd", "hdb", "shb", "vss"]
+TRUNKS = {"vrefp": -8.0, "vrefn": -10.0, "rs": -12.0, "hd": -16.0, "hdb": -18.0, "shb": -20.0, "vss": -4.0}
 NODE_TRUNK = -30.5
 JOIN_Y = (-16.0, -10.0)
 
@@ -51,17 +51,24 @@ DUMMY = {"w": "16u", "l": "0.45u", "ng": "4"}
 
 # name, size, gate, source (even stripes), drain (odd stripes); a dummy has one node on every stripe
 BANK = [
-    ("ndc_hd", DUMMY, "hdb", "ch", None),
-    ("n_hd", MAIN, "hd", "n", "ch"),
     ("nd_hd", DUMMY, "hdb", "n", None),
     ("n_cp", MAIN, "cp", "n", "vrefp"),
-    ("nd_cp", DUMMY, "cpb", "n", None),
     ("n_cn", MAIN, "cn", "n", "vrefn"),
-    ("nd_cn", DUMMY, "cnb", "n", None),
     ("n_rs", MAIN, "rs", "n", "vrefn"),
-    ("nd_rs", DUMMY, "rsb", "n", None),
     ("nd_sh", DUMMY, "shb", "n", None),
 ]
+
+# the hold switch and CH's dummy sit under CH, away from the other nets, and CH leaves them toward the array
+HOLD_X = 275.5
+# gate straps this far past the usual place, further from the stripes that end there
+GATE_OUT = 1.0
+# grounded Metal1 over each gate of the hold pair, as wide as 0.18 um of space to the stripes allows
+SHIELD = 0.30
+
+# PMOS half of the share gate, left of the share switch and centred on the middle line
+PMOS_FINGER = 68.0
+PMOS_FINGERS = 21
+PMOS_X = -61.0
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -169,6 +176,64 @@ for left in range(COLUMNS - 1):
         vias("tv1", x - 1, y - 1, x + 1, y + 1, 0.45)
 
 
+# a device whose stripes leave at its ends, so that its two sides cross nowhere
+
+def fingered(kind, size, x, y, sign, split=True, top_gate=False, shield=SHIELD):
+    """Even stripes leave at the bottom and odd ones at the top (all at the top unless split), the gate at the
+    bottom (and the top), each through Metal2 straps beyond the stripes' ends. A grounded Metal1 runs over
+    every gate and shields each stripe from the next one and from most of the gate. Gives the straps'
+    y ranges from the device's origin, with y growing away from it by sign."""
+    ng = int(size["ng"])
+    height = float(size["w"][:-1]) / ng
+    cell = layout.create_cell(kind, "SG13_dev", size)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, sign < 0, dbu(x), dbu(y))))
+    stripes = [x + 0.15 + 0.83 * k for k in range(ng + 1)]
+    fingers = [x + 0.565 + 0.83 * k for k in range(ng)]
+
+    def drect(name, x1, y1, x2, y2):
+        rect(name, x1, y + sign * y1, x2, y + sign * y2)
+
+    def dvias(name, x1, y1, x2, y2, margin):
+        vias(name, x1, y + sign * y1, x2, y + sign * y2, margin)
+
+    straps = {}
+    for end, edge, out in (("bottom", 0.0, -1), ("top", height, 1)):
+        def beyond(distance):
+            return edge + out * distance
+        leaving = [k for k in range(ng + 1) if (k % 2 == 0 if end == "bottom" else k % 2 == 1 or not split)]
+        if split or end == "top":
+            for k in leaving:
+                drect("m1", stripes[k] - 0.08, edge, stripes[k] + 0.08, beyond(2.6 + GATE_OUT))
+                drect("m1", stripes[k] - 0.145, beyond(2.0 + GATE_OUT), stripes[k] + 0.145, beyond(2.6 + GATE_OUT))
+                dvias("via1", stripes[k] - 0.145, beyond(2.0 + GATE_OUT), stripes[k] + 0.145, beyond(2.6 + GATE_OUT), 0.05)
+            drect("m2", stripes[leaving[0]] - 0.2, beyond(2.0 + GATE_OUT), stripes[leaving[-1]] + 0.2, beyond(2.6 + GATE_OUT))
+            straps[end] = sorted((beyond(2.0 + GATE_OUT), beyond(2.6 + GATE_OUT)))
+        if end == "bottom" or top_gate:
+            # poly strap past the stripes' ends, contacted between the leaving stripes
+            for finger in fingers:
+                drect("poly", finger - 0.225, beyond(0.18), finger + 0.225, beyond(0.7 + GATE_OUT))
+            drect("poly", fingers[0] - 0.225, beyond(0.7 + GATE_OUT), fingers[-1] + 0.225, beyond(1.2 + GATE_OUT))
+            drect("tgo", x - 0.27, edge, x + ng * 0.83 + 0.57, beyond(1.52 + GATE_OUT))
+            pads = [stripes[k] for k in range(1, ng) if k not in leaving]
+            for pad in pads:
+                drect("cont", pad - 0.08, beyond(0.87 + GATE_OUT), pad + 0.08, beyond(1.03 + GATE_OUT))
+                drect("m1", pad - 0.145, beyond(0.65 + GATE_OUT), pad + 0.145, beyond(1.25 + GATE_OUT))
+                dvias("via1", pad - 0.145, beyond(0.65 + GATE_OUT), pad + 0.145, beyond(1.25 + GATE_OUT), 0.05)
+            drect("m2", pads[0] - 0.2, beyond(0.65 + GATE_OUT), pads[-1] + 0.2, beyond(1.25 + GATE_OUT))
+            straps[end + "_gate"] = sorted((beyond(0.65 + GATE_OUT), beyond(1.25 + GATE_OUT)))
+            straps[end + "_pads"] = pads
+
+    # grounded Metal1 over the gates, tied by a Metal2 strap across the middle
+    for finger in fingers:
+        drect("m1", finger - shield / 2, -0.3, finger + shield / 2, height + 0.3)
+        drect("m1", finger - 0.15, height / 2 - 0.3, finger + 0.15, height / 2 + 0.3)
+        dvias("via1", finger - 0.15, height / 2 - 0.3, finger + 0.15, height / 2 + 0.3, 0.05)
+    drect("m2", stripes[0] - 0.2, height / 2 - 0.3, stripes[-1] + 0.2, height / 2 + 0.3)
+    straps["shield"] = (height / 2 - 0.3, height / 2 + 0.3)
+    straps["stripes"] = stripes
+    return straps
+
+
 # switch bank, drawn for C1 and mirrored about the array's middle for C2
 
 def bank(flip, names):
@@ -193,7 +258,13 @@ def bank(flip, names):
         brect("m3", x - 0.15, from_y, x + 0.15, y - BUS_WIDTH)
         bstack("m3", "m4", x - 0.25, y - BUS_WIDTH, x + 0.25, y)
 
-    right = {}
+    def substrate_tie(tie_x):
+        """A substrate tie beside a device, down to the vss bus."""
+        tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+        top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Vector(dbu(tie_x), dbu(y_of(DEVICE_Y + 1.5) - (1.0 if flip else 0.0))))))
+        bstack("m1", "m3", tie_x + 0.1, DEVICE_Y + 1.6, tie_x + 0.9, DEVICE_Y + 2.4)
+        tap_bus("vss", tie_x + 0.5, DEVICE_Y + 1.6)
+
     x = 10.0
     for name, size, gate, source, drain in BANK:
         cell = layout.create_cell("nmosHV", "SG13_dev", size)
@@ -226,27 +297,44 @@ def bank(flip, names):
             tap_x = x + width / 2 + (0.6 if parity else -0.6) if drain else x + width / 2
             bstack("m2", "m3", tap_x - 0.25, low, tap_x + 0.25, high)
             tap_bus(net, tap_x, low)
-        right[name] = x + width
 
-        # substrate tie in the gap, down to the vss bus
-        tie_x = x + width + 1.0
-        tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-        top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Vector(dbu(tie_x), dbu(y_of(DEVICE_Y + 1.5) - (1.0 if flip else 0.0))))))
-        bstack("m1", "m3", tie_x + 0.1, DEVICE_Y + 1.6, tie_x + 0.9, DEVICE_Y + 2.4)
-        tap_bus("vss", tie_x + 0.5, DEVICE_Y + 1.6)
+        substrate_tie(x + width + 1.0)
         x += width + 3.0
     device_end = x
 
-    # buses; a grounded one keeps the hold node's bus away from the capacitor node's
-    starts = {"ch": 8.0}
-    ends = {"n": 200.0, "shield": 200.0, "ch": 286.0}
+    # hold pair under CH: the hold switch, a substrate tie that also grounds the shields, and CH's dummy;
+    # n and the gates go down to the buses, and only CH leaves toward the array
+    sign = -1 if flip else 1
+    hold = fingered("nmosHV", MAIN, HOLD_X, y_of(DEVICE_Y), sign)
+    tie_x = HOLD_X + 8 * 0.83 + 1.24
+    substrate_tie(tie_x)
+    dummy = fingered("nmosHV", DUMMY, tie_x + 2.0, y_of(DEVICE_Y), sign, split=False)
+    low, high = hold["shield"]
+    brect("m2", hold["stripes"][0], DEVICE_Y + low, dummy["stripes"][-1], DEVICE_Y + high)
+    for net, x, (low, high) in (("hd", hold["bottom_pads"][0], hold["bottom_gate"]),
+                                ("n", hold["stripes"][4], hold["bottom"]),
+                                ("hdb", dummy["bottom_pads"][0], dummy["bottom_gate"])):
+        bstack("m2", "m3", x - 0.25, DEVICE_Y + low, x + 0.25, DEVICE_Y + high)
+        tap_bus(net, x, DEVICE_Y + low)
+    hold_end = dummy["stripes"][-1] + 1.0
+
+    # CH up from the pair on TopMetal1 to the middle line, over the CH column, so that the two pairs stay
+    # joined whichever units are drawn
+    cx = CH_COLUMNS[0] * PITCH + UNIT / 2
+    low, high = hold["top"]
+    brect("m2", hold["stripes"][1], DEVICE_Y + low, dummy["stripes"][-1], DEVICE_Y + high)
+    bstack("m2", "tm1", cx - 3, DEVICE_Y + low, cx + 3, DEVICE_Y + high + 3.0)
+    brect("tm1", cx - 3, DEVICE_Y + low, cx + 3, HEIGHT / 2)
+    if not flip:
+        label("tm1", "ch", cx, JOIN_Y[1] + 2)
+
+    # buses
+    ends = {"n": hold_end, "hd": hold_end, "hdb": hold_end, "vss": hold_end}
     for net in BUSES:
         y = bus_y(net)
-        brect("m4", starts.get(net, BUS_LEFT), y - BUS_WIDTH, ends.get(net, device_end), y)
-        if net in ("cp", "cpb", "cn", "cnb", "n"):
+        brect("m4", BUS_LEFT, y - BUS_WIDTH, ends.get(net, device_end), y)
+        if net in ("cp", "cn", "n"):
             label("m4", names[net], BUS_LEFT + 0.3, y_of(y - BUS_WIDTH / 2))
-    y = bus_y("shield")
-    bstack("m3", "m4", TRUNKS["vss"] - 0.3, y - BUS_WIDTH, TRUNKS["vss"] + 0.3, y)
 
     # node from the array: exits over the dummies, join, and a stack down to the bus
     columns = C1_COLUMNS if not flip else C2_COLUMNS
@@ -263,15 +351,6 @@ def bank(flip, names):
     brect("m3", stack_x + 2.5, JOIN_Y[0], stack_x + 3.5, bus_y("n") - BUS_WIDTH)
     bstack("m3", "m4", stack_x + 2.5, bus_y("n") - BUS_WIDTH, stack_x + 3.5, bus_y("n"))
 
-    # hold node from CH, the same way
-    cx = CH_COLUMNS[0] * PITCH + UNIT / 2
-    brect("tm1", cx - 3, JOIN_Y[0], cx + 3, PITCH + 1.0)
-    bstack("m3", "tm1", cx - 3, JOIN_Y[0], cx + 3, JOIN_Y[1])
-    brect("m3", cx - 0.5, JOIN_Y[0], cx + 0.5, bus_y("ch") - BUS_WIDTH)
-    bstack("m3", "m4", cx - 0.5, bus_y("ch") - BUS_WIDTH, cx + 0.5, bus_y("ch"))
-    if not flip:
-        label("tm1", "ch", cx, JOIN_Y[1] + 2)
-
     # trunks to the other bank and the share switch
     for net, trunk_x in TRUNKS.items():
         y = bus_y(net)
@@ -283,10 +362,10 @@ def bank(flip, names):
 
 
 # the node buses are labelled too, so the extracted nodes keep their names where LVS can't give them
-bank(False, {"cp": "c1p", "cpb": "c1pb", "cn": "c1n", "cnb": "c1nb", "n": "n1"})
-bank(True, {"cp": "c2p", "cpb": "c2pb", "cn": "c2n", "cnb": "c2nb", "n": "n2"})
+bank(False, {"cp": "c1p", "cn": "c1n", "n": "n1"})
+bank(True, {"cp": "c2p", "cn": "c2n", "n": "n2"})
 
-for net in ("vrefp", "vrefn", "rs", "rsb", "hd", "hdb", "shb"):
+for net in ("vrefp", "vrefn", "rs", "hd", "hdb", "shb"):
     label("m3", net, TRUNKS[net], HEIGHT / 2)
 
 # vss trunk onto the sheet
@@ -316,12 +395,37 @@ stack("m1", "m2", fingers[0] - 0.25, share_y - 0.66, fingers[0] + 0.25, share_y 
 rect("m2", fingers[0] - 3.0, share_y - 0.66, fingers[0] + 0.25, share_y - 0.2)
 label("m2", "sh", fingers[0] - 2.8, share_y - 0.43)
 
-# substrate tie beside the share switch, on Metal2 to the vss trunk
+# substrate tie beside the share switch, on Metal2 to the vss trunk, which also grounds the PMOS's shields
 tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 tie_x = share_x + 8.2
 top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Vector(dbu(tie_x), dbu(share_y + 1.5)))))
 stack("m1", "m2", tie_x + 0.1, share_y + 1.6, tie_x + 0.9, share_y + 2.4)
-rect("m2", tie_x + 0.1, share_y + 1.6, TRUNKS["vss"] + 0.3, share_y + 2.4)
+rect("m2", PMOS_X, share_y + 1.6, TRUNKS["vss"] + 0.3, share_y + 2.4)
 stack("m2", "m3", TRUNKS["vss"] - 0.3, share_y + 1.6, TRUNKS["vss"] + 0.3, share_y + 2.4)
+
+# share gate's PMOS half, upright: n1 leaves at the bottom and n2 at the top, the gate at both ends, so that
+# turned about its centre it maps onto itself with the nodes exchanged; n-well ties on both sides. Its
+# shields keep the nodes' stripes apart (75 fF between the nodes without them) at the least width, which
+# adds less to the nodes than the hold pair's width would.
+pmos_y = HEIGHT / 2 - PMOS_FINGER / 2
+pmos = fingered("pmosHV", {"w": f"{PMOS_FINGERS * PMOS_FINGER}u", "l": "0.45u", "ng": str(PMOS_FINGERS)},
+                PMOS_X, pmos_y, 1, top_gate=True, shield=0.16)
+ties = (PMOS_X - 2.5, PMOS_X + PMOS_FINGERS * 0.83 + 1.8)
+tie_low = pmos_y + pmos["bottom_gate"][0]
+tie_high = pmos_y + pmos["top_gate"][1]
+tie = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{tie_high - tie_low:.2f}u"})
+for tie_x in ties:
+    top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Vector(dbu(tie_x), dbu(tie_low)))))
+rect("nwell", ties[0] - 0.24, tie_low - 0.24, ties[1] + 1.24, tie_high + 0.24)
+for end in ("bottom_gate", "top_gate"):
+    low, high = (pmos_y + value for value in pmos[end])
+    rect("m2", ties[0] + 0.1, low, ties[1] + 0.9, high)
+    for tie_x in ties:
+        vias("via1", tie_x + 0.1, low, tie_x + 0.9, high, 0.05)
+label("m2", "avdd", ties[0] + 0.5, pmos_y + sum(pmos["bottom_gate"]) / 2)
+for end in ("bottom", "top"):
+    low, high = (pmos_y + value for value in pmos[end])
+    rect("m2", pmos["stripes"][0] - 0.2, low, NODE_TRUNK + 0.5, high)
+    stack("m2", "m3", NODE_TRUNK - 0.5, low, NODE_TRUNK + 0.5, high)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hulda_core.gds")
