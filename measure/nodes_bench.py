@@ -1,4 +1,4 @@
-"""The nodes bench: dC/dV of the capacitor nodes, on the netlist and on its copy with zero-area fingers mended."""
+"""The nodes bench: dC/dV of the capacitor nodes, on the netlist and on its copy with the extractor's junctions mended."""
 
 import os
 import re
@@ -20,6 +20,12 @@ SLOPE_SPAN = (0.3, 0.7)
 # extracted finger whose shared diffusion was given to its neighbour gets it counted twice.
 DEFAULT_BELOW = 1e-50
 MENDED_AREA = "1e-24"
+
+# Magic gives the diffusion of a net that no finger claims, the PMOS's p+ included, to one finger of
+# that net as extra n+ area. No finger owns more than its outer stripe, so a larger junction is such a
+# lump, and the copy gives that finger the junction of its other side.
+OUTER_STRIPE = 0.34e-6
+BOUND_MARGIN = 0.05
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -43,9 +49,40 @@ def statements(lines):
     return joined
 
 
+def parameter(fields, name):
+    found = [field for field in fields if field.lower().startswith(name + "=")]
+    if not found:
+        raise MeasurementError(f"MOS finger without {name}: {' '.join(fields)!r}")
+    return found[0], spice_number(found[0].split("=", 1)[1])
+
+
+def mended_finger(fields):
+    """One extracted MOS finger with its zero and lumped junctions mended, and what was mended."""
+    fields = list(fields)
+    _, width = parameter(fields, "w")
+    bound = width * OUTER_STRIPE * (1 + BOUND_MARGIN)
+    zero = lumped = 0
+    for area_name, perimeter_name, other_area, other_perimeter in (("as", "ps", "ad", "pd"), ("ad", "pd", "as", "ps")):
+        area_field, area = parameter(fields, area_name)
+        perimeter_field, _ = parameter(fields, perimeter_name)
+        if area > bound:
+            _, own_area = parameter(fields, other_area)
+            _, own_perimeter = parameter(fields, other_perimeter)
+            if own_area > bound:
+                raise MeasurementError(f"both junctions of a finger are lumped: {' '.join(fields)!r}")
+            fields[fields.index(area_field)] = f"{area_name}={own_area:.6g}"
+            fields[fields.index(perimeter_field)] = f"{perimeter_name}={own_perimeter:.6g}"
+            lumped += 1
+    area_field, area = parameter(fields, "as")
+    if area <= DEFAULT_BELOW:
+        fields[fields.index(area_field)] = f"as={MENDED_AREA}"
+        zero += 1
+    return fields, zero, lumped
+
+
 def mended(text, cell=CELL):
-    """The netlist with every zero-area MOS finger of the cell given a tiny area, and their count."""
-    out, inside, found, count = [], False, False, 0
+    """The netlist with the cell's zero-area and lumped MOS junctions mended, and how many of each."""
+    out, inside, found, zero, lumped = [], False, False, 0, 0
     for line in statements(text.splitlines()):
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
@@ -54,16 +91,14 @@ def mended(text, cell=CELL):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("x") and any(f.startswith("sg13_hv_") for f in fields):
-            area = [f for f in fields if f.lower().startswith("as=")]
-            if not area:
-                raise MeasurementError(f"MOS finger without as: {line.strip()!r}")
-            if spice_number(area[0][3:]) <= DEFAULT_BELOW:
-                line = line.replace(area[0], f"as={MENDED_AREA}", 1)
-                count += 1
+            fields, zero_here, lumped_here = mended_finger(fields)
+            line = " ".join(fields)
+            zero += zero_here
+            lumped += lumped_here
         out.append(line)
     if not found:
         raise MeasurementError(f"no subcircuit {cell} in the netlist")
-    return "\n".join(out) + "\n", count
+    return "\n".join(out) + "\n", zero, lumped
 
 
 def slope(curve, span=SLOPE_SPAN):
@@ -107,14 +142,15 @@ def main():
         if not value or not Path(value).is_file():
             raise MeasurementError(f"{name} does not name a file")
 
-    text, count = mended(Path(netlist).read_text())
+    text, zero, lumped = mended(Path(netlist).read_text())
     copy = folder / "netlist_mended.spice"
     copy.write_text(text)
 
     given = simulate(folder, "nodes_given", header, netlist)
     corrected = simulate(folder, "nodes_mended", header, str(copy))
 
-    print(f"zero_area_fingers = {count}")
+    print(f"zero_area_fingers = {zero}")
+    print(f"lumped_junctions = {lumped}")
     for node in ("n1", "n2"):
         print(f"{node}_dcdv_ff_v = {given[node] * 1e15:.4f}")
     for node in ("n1", "n2"):
