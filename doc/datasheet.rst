@@ -140,9 +140,12 @@ Blocks
    * - hulda_core
      - AVDD
      - C1, C2 and CH of eight 2 pF cap_cmim units each. Charge, share, reset and hold switches are
-       thick-oxide 32 um NMOS devices with half-size NMOS dummies, one reset and one hold switch on each node,
-       and the hold switches have dummies on CH as well. One phi1 at ss, 2.97 V, 70 C with cap wcs leaves a
-       charge residue below 2e-6 against e^-11 (Runs outside CI). The core is drawn (see Layout).
+       thick-oxide 32 um NMOS devices, one reset and one hold switch on each node. Half-size NMOS dummies
+       sit only where a switch opens at a signal-dependent voltage: on both sides of the share switch and
+       of each hold switch. The PMOS half of the share gate, 21 fingers of 68 um, is kept off with its
+       gate and well on AVDD, and its p+ junctions cancel the slope of the nodes' capacitance. One phi1 at
+       ss, 2.97 V, 70 C with cap wcs leaves a charge residue below 2e-6 against e^-11 (Runs outside CI). The
+       core is drawn (see Layout).
    * - hulda_ls
      - DVDD, AVDD
      - latching level shifter with both output polarities, eight in all, 13 transistors each. It draws no
@@ -173,6 +176,12 @@ Blocks
      - SystemVerilog sequencer, word register, sign selector and power-down sequencing, with gated clocks
        for the registers that load only at some counts of a frame.
 
+The switches are NMOS rather than the transmission gates that the specification names. At 0.3 to 0.7 V
+a PMOS half has less than 0.7 V of source-gate voltage and conducts almost nothing, and a PMOS half with a
+terminal on a reference forward-biases its n-well from VREFP while AVDD ramps (up to 99.9 uA in the
+AVDD-first run of the first cut). The share gate's PMOS half is kept, always off, because it touches no
+reference and its junctions are needed for the C(V) cancellation.
+
 Layout
 ------
 
@@ -185,11 +194,16 @@ rows, so each active unit sees the same surroundings and the C1 and C2 plates ne
 takes two columns beside the array. The bottom plates sit on a grounded Metal5 sheet. C1 leaves the array
 downward and C2 upward on TopMetal2 over the dummy row, and each node has its own switch bank, the C2 bank
 the mirror image of the C1 bank about the array's middle. The share switch sits between the banks at the
-middle of the left side. A grounded bus separates each bank's capacitor-node bus from its hold-node bus.
+middle of the left side, with the share gate's PMOS half beside it on the middle line, drawn so that a
+half turn maps it onto itself with the nodes exchanged. Grounded Metal1 runs over the PMOS gates, which
+would otherwise couple the nodes by 75 fF through its stripes. Each hold switch and its dummy on CH sit
+under CH with grounded Metal1 over their gates, and only CH leaves them toward the array, so no other net
+runs beside CH.
 
 signoff/core.toml checks the drawing with the kit's KLayout deck (antennas and density not run), Magic and
 netgen for LVS, and a capacitance extraction, and every bench of signoff/hulda.toml simulates the extracted
-core. The area is 142,195 um2, and the extracted C1 to C2 coupling is 2.2 fF.
+core. The area is 147,320 um2 (413.2 by 356.5 um). The extracted C1 to C2 coupling is 2.0 fF, and CH's
+largest coupling to another net is 0.38 fF, to the hold gate (`signoff sim signoff/core.toml coupling`).
 
 Characteristics
 ---------------

@@ -265,3 +265,94 @@ reading and N1 to N5 from a second reading of the changed plan.
      - moderate
      - Faults stay aimed at short block decks.
      - per-run times from report.json, as for W2.
+
+The drawn core, the model and the flow were then read again as a whole, on copies of the tree: a trial of
+the nodes' C(V) on the schematic core through the model, decks and words that the project never used, the
+configurations, tests and flow reports, and whole-circuit slices with a long wake run and a stopped-clock
+power-down run. The cases X1 to X9 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The extracted nodes fell 41 fF/V from 0.25 to 0.75 V, from junctions, from the channels of dummies
+       that are on while the node floats, and from switch overlaps. Equal C(V) on both nodes leaves a
+       term in the square of their difference in every share, which no role choice shapes: 8.6 uV of
+       second harmonic, 76.26 dB at ff_hot and 70 C and 15.3 dB of harmonic suppression.
+     - serious
+     - Dummies only on the share switch and on both sides of the hold switches. The PMOS half of the
+       share gate, 21 fingers of 68 um kept off with its gate and well on AVDD, cancels the remaining
+       slope with its p+ junctions.
+     - nodes bench, rows node_cv_n1 and node_cv_n2 and their mended copies (at most 5 fF/V at every corner
+       and both temperature ends), sndr and shaping_harmonics. @@X1RUN@@
+   * - X2
+     - 45 extracted fingers carried as=0, and the kit's hv MOS wrapper computes default junctions for
+       them, so about 7 of the 41 fF/V were counted twice. A cancellation sized on that netlist alone
+       would over-cancel in silicon.
+     - moderate
+     - The nodes bench also simulates a copy of the extracted netlist with those fingers at a tiny
+       non-zero area. The redrawn core showed a second extractor fault: the diffusion of a net that no
+       finger claims, the PMOS's p+ included, is given to one NMOS finger as about 155 um2 of extra n+
+       junction. The copy gives that finger the junction of its other side, and the model takes the
+       nodes' C(V) from the copy.
+     - nodes bench (zero_area_fingers, lumped_junctions), rows node_cv_n1_mended and node_cv_n2_mended;
+       node_cv_n1 and node_cv_n2 on the netlist as extracted stand in signoff/pending with a reason
+       that starts with 'tool:'.
+   * - X3
+     - The share and hold step tables came from three events fitted by an exact quadratic, which put a
+       14 uV false bow into the model at ss_cold.
+     - moderate
+     - Every step table has five levels or more from 0.3 to 0.7 V and is fitted by least squares at a
+       lower degree, with the fit's residual printed.
+     - tests of the fit with a known answer (tests/test_model_conversion.py); model bench prints the
+       residuals. @@X3RUN@@
+   * - X4
+     - CH moved while it held: the extracted core coupled it 8.17 fF to VREFP, 2.72 fF to each node and
+       about 2.5 fF to each hold gate, and the model held it constant. On ten words that the project never
+       used the model agreed within 73.0 uV rms, with single words 100 to 111 uV off.
+     - serious
+     - The hold switches and CH's dummies sit under CH with grounded Metal1 over their gates, and only CH
+       leaves them toward the array. The model moves CH through its extracted couplings as the next
+       conversion moves the nodes, and both the convert bench and the model give the frame average of
+       VOUT beside the held value.
+     - coupling bench, row ch_coupling (at most 0.5 fF); convert rows agreement_frame and
+       agreement_frame_spread (at most 20 uV). @@X4RUN@@
+   * - X5
+     - With PD high, CLK stopped and the logic's requests left high, the phase generator's header rail
+       decays, request-powered gates turn on and latch devices fight the power-down clear: 97 uA after
+       2 ms at tt and 116 uA after 50 us at ff_hot.
+     - serious
+     - Not mended yet. No gate of the phase generator may take its supply from a request or fight a
+       clamp in power-down.
+     - none yet; review-X5 in signoff/pending.
+   * - X6
+     - The wake deck stops before the output has settled. Run 4.6 us longer at ss_cold it reads 5.35 us,
+       not 2.75 us, because the presets leave CH 140 uV from the mid-scale value.
+     - serious
+     - Not mended yet. The last preset cycle must reproduce the mid-scale conversion, and the deck must
+       run four frames after the presets.
+     - none yet; review-X6 in signoff/pending.
+   * - X7
+     - make check took 44.6 minutes and 212 CPU minutes against the 30-minute aim.
+     - serious
+     - The convert bench now runs the model's block decks beside its transient. xtrtol on the
+       whole-circuit decks, the CH fault aimed at one point and a shorter ratio deck are not done yet.
+     - make check's time in the closing figures of each landing; review-W2 in signoff/pending.
+   * - X8
+     - The flow report multiplies watts by 1e9 and calls it nA: the logic leaks 218 nW, 182 nA at 1.2 V.
+     - moderate
+     - Not mended yet.
+     - none yet; review-X8 in signoff/pending.
+   * - X9
+     - The switches are NMOS with dummies, where the specification names transmission gates, and the
+       datasheet did not say so.
+     - moderate
+     - The datasheet records the choice and its reason. The share gate now has its PMOS half, kept off
+       as the C(V)-cancelling junction.
+     - datasheet, Blocks.
