@@ -1,8 +1,9 @@
-"""The convert bench: the whole circuit on its words, then the model on the same words."""
+"""The convert bench: the whole circuit on its words, and beside it the model on the same words."""
 
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -98,43 +99,78 @@ def simulate(folder):
     return text
 
 
-def model_outputs(folder, codes):
-    """Held outputs of the model on the captured words, with its parameters from this corner."""
-    from model.conversion import held_outputs
+def start_model(folder):
+    """The model's block decks, started beside the whole circuit's transient."""
+    with open(folder / "model_params.log", "w") as log:
+        return subprocess.Popen([sys.executable, "-m", "measure.model_params"], cwd=ROOT, stdout=log,
+                                stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def stop(process):
+    if process.poll() is None:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
+
+
+def model_outputs(folder, codes, process):
+    """The model's conversion of the captured words, with its parameters from this corner."""
+    from model.conversion import outputs
 
     params = folder / "model_params.json"
-    result = subprocess.run([sys.executable, "-m", "measure.model_params"], cwd=ROOT,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "model_params.log").write_text(result.stdout)
-    if result.returncode != 0 or not params.is_file():
+    if process.wait() != 0 or not params.is_file():
         raise MeasurementError("the model's block decks failed, see model_params.log")
-    return held_outputs(codes, params, START_V)
+    return outputs(codes, params, START_V)
 
 
-def agreement(transistor, model):
+def differences(transistor, model):
+    """Model less transistors, word by word."""
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
     if transistor.shape != model.shape or len(transistor) == 0:
         raise MeasurementError("the model and the transistors give different word counts")
-    if np.ptp(model) < 0.2:
-        raise MeasurementError(f"model outputs span {np.ptp(model) * 1e3:.1f} mV, not a conversion")
-    return float(np.sqrt(np.mean((model - transistor) ** 2)))
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasurementError("the model or the transistors give values that are not finite")
+    for name, values in (("model", model), ("transistor", transistor)):
+        if np.ptp(values) < 0.2:
+            raise MeasurementError(f"{name} outputs span {np.ptp(values) * 1e3:.1f} mV, not a conversion")
+    return model - transistor
+
+
+def agreement(transistor, model):
+    return float(np.sqrt(np.mean(differences(transistor, model) ** 2)))
+
+
+def spread(transistor, model):
+    """Rms of the difference once its mean over the words is taken out."""
+    difference = differences(transistor, model)
+    return float(np.sqrt(np.mean((difference - difference.mean()) ** 2)))
 
 
 def main():
     folder = run_dir()
-    log = simulate(folder)
-    power = printed(log, POWER_NAMES)
-    logic = logic_power()
 
-    result, codes, values = analyse(folder)
-    captured = [code for _, code in read_words(folder / "words.log")]
-    words = captured[:WARMUP + JUDGED + 1]
-    model_held = model_outputs(folder, words)[WARMUP:WARMUP + JUDGED]
-    rms = agreement(values, model_held)
+    # The block decks run in a session of their own so that they can be stopped whole, which a
+    # time-out of this bench would not do, so a termination stops them first.
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit("convert: terminated"))
+    model_run = start_model(folder)
+    try:
+        log = simulate(folder)
+        power = printed(log, POWER_NAMES)
+        logic = logic_power()
+
+        result, codes, values, frames = analyse(folder)
+        captured = [code for _, code in read_words(folder / "words.log")]
+        conversion = model_outputs(folder, captured[:WARMUP + JUDGED + 1], model_run)
+    finally:
+        stop(model_run)
+    judged = slice(WARMUP, WARMUP + JUDGED)
+    model_held, model_frames = conversion.held[judged], conversion.average[judged]
 
     for code, value, model_value in zip(codes, values, model_held):
         print(f"held code {code:4d}  transistors {value:.6f} V  model {model_value:.6f} V  "
+              f"difference {(model_value - value) * 1e6:+.1f} uV")
+    for code, value, model_value in zip(codes, frames, model_frames):
+        print(f"frame code {code:4d}  transistors {value:.6f} V  model {model_value:.6f} V  "
               f"difference {(model_value - value) * 1e6:+.1f} uV")
     print(f"analog_power_uw = {power['active_power_uw']:.6g}")
     print(f"logic_power_uw = {logic:.6g}")
@@ -142,7 +178,10 @@ def main():
     for name in ("held_error_lsb", "offset_mv", "gain_error_pct", "hold_memory", "glitch_area_nvs",
                  "glitch_worst_nvs"):
         print(f"{name} = {result[name]:.6g}")
-    print(f"agreement_rms_uv = {rms * 1e6:.6g}")
+    print(f"agreement_rms_uv = {agreement(values, model_held) * 1e6:.6g}")
+    print(f"agreement_held_spread_uv = {spread(values, model_held) * 1e6:.6g}")
+    print(f"agreement_frame_rms_uv = {agreement(frames, model_frames) * 1e6:.6g}")
+    print(f"agreement_frame_spread_uv = {spread(frames, model_frames) * 1e6:.6g}")
 
 
 if __name__ == "__main__":

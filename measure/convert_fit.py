@@ -5,6 +5,7 @@ import numpy as np
 from measure.measure import (
     MeasurementError,
     fit_held,
+    frame_averages,
     glitch_area,
     held_outputs,
     read_words,
@@ -22,7 +23,7 @@ FRAME = 16 / 12.288e6
 
 
 def analyse(folder):
-    """Fit of the judged words' held outputs, with their glitch areas, from a run folder."""
+    """Fit of the judged words' held outputs, with their glitch areas and frame averages, from a run folder."""
     time, (vout, hold, _load) = read_wrdata(folder / "convert_wave.txt", 3)
     words = read_words(folder / "words.log")
     held = held_outputs(time, vout, hold, words, hold.max() / 2, FRAME)
@@ -43,4 +44,9 @@ def analyse(folder):
     result["glitch_worst_nvs"] = float(areas[int(np.argmax(np.abs(areas)))] * 1e9)
     for code, value, error in zip(codes, values, result["residual_lsb"]):
         print(f"held code {code:4d}  {value:.6f} V  residual {error:+.3f} LSB")
-    return result, codes, values
+
+    # each judged word's frame needs the next word's hold edge
+    frames = frame_averages(time, vout, hold, words[WARMUP:WARMUP + JUDGED + 1], hold.max() / 2, FRAME)
+    if [code for code, _ in frames] != codes:
+        raise MeasurementError("frame averages and held outputs name different words")
+    return result, codes, values, [mean for _, mean in frames]

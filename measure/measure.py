@@ -15,6 +15,9 @@ LSB = (VREFP - VREFN) / CODES
 MEMORY_RANGE = (0.2, 0.5)
 GAIN_BOUND = 0.05
 
+# an output this far outside the references is broken rather than offset
+LEVEL_MARGIN = 0.05
+
 
 class MeasurementError(RuntimeError):
     pass
@@ -133,22 +136,43 @@ def held_outputs(time, vout, hold, words, hold_threshold, delay):
     return held
 
 
-def glitch_area(time, vout, hold, hold_threshold, edge, next_edge):
+def glitch_area(time, vout, hold, hold_threshold, edge, next_edge, moved=None):
     """Area of the output against its held value, from the hold opening to the next hold edge.
 
     The held value is the one read just before the next edge, so a pedestal left by the
-    opening counts in the held value and the transient around it counts here.
+    opening counts in the held value and the transient around it counts here. A move of the
+    output that is counted apart, given as moved, is taken out first.
     """
     openings = falling_edges(time, hold, hold_threshold)
     openings = openings[(openings > edge) & (openings < next_edge)]
     if len(openings) != 1:
         raise MeasurementError(f"{len(openings)} hold openings between two hold edges, 1 expected")
     end = next_edge - 2e-9
-    held = value_at(time, vout, end)
+    lag = vout if moved is None else vout - moved
+    held = value_at(time, lag, end)
     inside = (time > openings[0]) & (time < end)
     window_time = np.concatenate([[openings[0]], time[inside], [end]])
-    window_vout = np.concatenate([[value_at(time, vout, openings[0])], vout[inside], [held]])
-    return float(np.trapezoid(window_vout - held, window_time))
+    window_lag = np.concatenate([[value_at(time, lag, openings[0])], lag[inside], [held]])
+    return float(np.trapezoid(window_lag - held, window_time))
+
+
+def frame_averages(time, vout, hold, words, hold_threshold, delay):
+    """Mean output of each captured word from its hold edge to the next one, which the audio band sees."""
+    own_edges = word_hold_edges(time, hold, words, hold_threshold, delay)
+    averages = []
+    for (_, code), edge, next_edge in zip(words, own_edges, own_edges[1:]):
+        if edge < time[0] or next_edge > time[-1]:
+            raise MeasurementError(f"frame of code {code} lies outside the run")
+        inside = (time > edge) & (time < next_edge)
+        window_time = np.concatenate([[edge], time[inside], [next_edge]])
+        window_vout = np.concatenate([[value_at(time, vout, edge)], vout[inside], [value_at(time, vout, next_edge)]])
+        mean = float(np.trapezoid(window_vout, window_time) / (next_edge - edge))
+        if not VREFN - LEVEL_MARGIN <= mean <= VREFP + LEVEL_MARGIN:
+            raise MeasurementError(f"frame of code {code} averages {mean:.4f} V, outside the reference span")
+        averages.append((code, mean))
+    if len(averages) < 2 or np.ptp([mean for _, mean in averages]) < (VREFP - VREFN) / 4:
+        raise MeasurementError("frame averages do not follow the words, no conversion")
+    return averages
 
 
 def fit_held(codes, held, previous):

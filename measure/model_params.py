@@ -6,12 +6,16 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
-from measure.coupling import cell_capacitors, node_figures
+from measure.coupling import cell_capacitors, hold_couplings, node_figures
 from measure.measure import (VREFN, VREFP, MeasurementError, falling_edges, glitch_area, read_wrdata,
                              rising_edges, run_dir, run_post, value_at)
+from model.conversion import step_fits
+from model.parameters import (CURVE_SPAN, FOLLOWED_NETS, GATE_NETS, HOLD_SPAN, SPAN_TOLERANCE, STEP_LEVELS,
+                              STILL_NETS)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -74,6 +78,7 @@ def assemble(deck_text, header, netlist):
 def simulate(name, folder, header, netlist):
     deck = folder / f"{name}.sp"
     deck.write_text(assemble((DECKS / f"{name}.sp").read_text(), header, netlist))
+    start = monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -81,6 +86,7 @@ def simulate(name, folder, header, netlist):
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
         raise MeasurementError(f"ngspice on {name}.sp failed: {reason}")
+    print(f"{name}_deck_s = {monotonic() - start:.1f}")
     return log
 
 
@@ -248,13 +254,17 @@ def charge_steps(waves):
             before = waves.at(node, closing - 1e-9)
             step = waves.at(node, read) - waves.at(reference, read)
             points.append((before, check_step(step, f"{gate} step from {before:.3f} V")))
-        points = merged(points)
-        levels = [level for level, _ in points]
-        if len(points) < 3 or levels[0] > 0.35 or levels[-1] < 0.65:
-            raise MeasurementError(f"{gate} step read at {len(points)} levels {np.round(levels, 3).tolist()}, "
-                                   "3 from 0.3 to 0.7 V needed")
-        steps[gate] = points
+        steps[gate] = spread(merged(points), f"{gate} step", CURVE_SPAN)
     return steps
+
+
+def spread(points, what, span):
+    """A table's points, where they cover the span at enough levels for the model's fit."""
+    levels = [level for level, _ in points]
+    if len(points) < STEP_LEVELS or levels[0] > span[0] + SPAN_TOLERANCE or levels[-1] < span[1] - SPAN_TOLERANCE:
+        raise MeasurementError(f"{what} read at {len(points)} levels {np.round(levels, 3).tolist()}, "
+                               f"{STEP_LEVELS} from {span[0]} to {span[1]} V needed")
+    return points
 
 
 def charge_curve(curve):
@@ -293,7 +303,7 @@ def share_events(waves, curves):
     return events
 
 
-def opening_steps(waves, events, level, nodes):
+def opening_steps(waves, events, level, nodes, span):
     """Each node's step when the switch opens, against the level before it: "shared" or "held"."""
     points = {node: [] for node in nodes}
     for event in events:
@@ -302,9 +312,7 @@ def opening_steps(waves, events, level, nodes):
         for node in points:
             step = waves.at(node, event["read"]) - event[level]
             points[node].append((event[level], check_step(step, f"{level} step on {node}")))
-    if len(points[nodes[0]]) < 2:
-        raise MeasurementError(f"{len(points[nodes[0]])} {level} steps read, 2 needed")
-    return {node: merged(values) for node, values in points.items()}
+    return {node: spread(merged(values), f"{level} step on {node}", span) for node, values in points.items()}
 
 
 def closing_shifts(events, what):
@@ -394,8 +402,8 @@ def holds(waves, curves):
     return events
 
 
-def settle_and_glitch(waves, events):
-    """Buffer settling and glitch area on the largest hold step that has a hold after it."""
+def buffer_settle(waves, events):
+    """Buffer settling on the largest hold step that has a hold after it."""
     if len(events) < 2:
         raise MeasurementError(f"{len(events)} holds, 2 needed")
     index = max(range(len(events) - 1), key=lambda i: abs(events[i]["held"] - events[i]["before"]))
@@ -413,9 +421,36 @@ def settle_and_glitch(waves, events):
     opening = events[index]["opening"]
     if abs(fraction[np.searchsorted(offsets, opening - edge)]) > 0.05:
         raise MeasurementError("vout has not followed the hold step when the hold opens")
-    settle = [[float(t), float(f)] for t, f in zip(offsets, fraction)]
-    area = glitch_area(waves.time, waves.wave["vout"], waves.wave["hd"], waves.avdd / 2, edge, next_edge)
-    return settle, area
+    return [[float(t), float(f)] for t, f in zip(offsets, fraction)]
+
+
+def coupled_path(waves, couplings, ch_farad):
+    """CH's move through its couplings to the nodes and the switch gates, the part that the model adds itself."""
+    path = np.zeros_like(waves.time)
+    for net, farad in couplings.items():
+        if net == "shb":
+            path = path + farad * (waves.avdd - waves.wave["sh"]) / ch_farad
+        elif net in FOLLOWED_NETS or net in GATE_NETS:
+            path = path + farad * waves.wave[net] / ch_farad
+    return path
+
+
+def glitch_steps(waves, events, path):
+    """Glitch area of each hold that has a hold after it, against the step that VOUT makes.
+
+    The area holds the opening's own transient and the tail of the buffer's settling, which grows
+    with the step, so the model takes it as a straight line in the step.
+    """
+    points = []
+    for event, following in zip(events, events[1:]):
+        edge, next_edge = event["edge"], following["edge"]
+        step = waves.at("vout", edge) - waves.at("vout", next_edge - 2e-9)
+        area = glitch_area(waves.time, waves.wave["vout"], waves.wave["hd"], waves.avdd / 2, edge, next_edge, path)
+        points.append((step, area))
+    points = merged(points, spacing=1e-3)
+    if len(points) < 2:
+        raise MeasurementError(f"glitch areas at {len(points)} hold steps, 2 needed")
+    return points
 
 
 def residue(waves):
@@ -453,25 +488,27 @@ def residue(waves):
     return worst
 
 
-def transient_parameters(path, vdd, curves):
+def transient_parameters(path, vdd, curves, couplings):
     time, values = read_wrdata(path, len(WAVES))
     waves = Waves(time, values, vdd)
     shares = share_events(waves, curves)
     ratio, share_error = ratio_and_share_error(waves, shares)
     hold_events = holds(waves, curves)
-    settle, area = settle_and_glitch(waves, hold_events)
+    settle = buffer_settle(waves, hold_events)
+    moved = coupled_path(waves, couplings, value_at_level(curves["ch"], 0.5))
     return {
+        "avdd_v": waves.avdd,
         "ratio_systematic": ratio,
         "share_error": share_error,
         "residue": residue(waves),
         "step": charge_steps(waves),
-        "share_step": opening_steps(waves, shares, "shared", ("n1", "n2")),
+        "share_step": opening_steps(waves, shares, "shared", ("n1", "n2"), CURVE_SPAN),
         "reset_step": reset_steps(waves),
-        "hold_step": opening_steps(waves, hold_events, "held", ("ch", "n1", "n2")),
+        "hold_step": opening_steps(waves, hold_events, "held", ("ch", "n1", "n2"), HOLD_SPAN),
         "share_close_shift": closing_shifts(shares, "shared"),
         "hold_close_shift": closing_shifts(hold_events, "held"),
         "hold_close_step": hold_close_steps(hold_events),
-        "glitch_area_vs": area,
+        "glitch_area_step": glitch_steps(waves, hold_events, moved),
         "buffer_settle": settle,
     }
 
@@ -479,12 +516,31 @@ def transient_parameters(path, vdd, curves):
 # the run
 
 def core_view(netlist):
-    """Extracted or schematic core, and the C1 to C2 coupling the extraction gives."""
+    """Extracted or schematic core, with the C1 to C2 coupling and CH's couplings that the extraction gives."""
     capacitors = cell_capacitors(Path(netlist).read_text().splitlines())
+    quiet = dict.fromkeys(("n1", "n2", "vrefp", "vrefn", "hd", "hdb"), 0.0)
     if not capacitors:
-        return "schematic", 0.0, "schematic core: no extracted coupling, so coupling_f is 0"
+        return "schematic", 0.0, quiet, "schematic core: no extracted capacitance, so coupling_f and hold_coupling_f are 0"
     coupling, _, _ = node_figures(capacitors)
-    return "extracted", coupling, None
+    couplings = {**quiet, **hold_couplings(capacitors)}
+    known = FOLLOWED_NETS + GATE_NETS + STILL_NETS
+    unknown = sorted(net for net in couplings if net not in known)
+    if unknown:
+        raise MeasurementError(f"ch couples to {', '.join(unknown)}, which the model can't move")
+    return "extracted", coupling, couplings, None
+
+
+def check_hold_coupling(measured, extracted):
+    """The nodes deck must see at least the extracted coupling from each node to CH."""
+    for node in FOLLOWED_NETS:
+        seen = value_at_level(measured[node], 0.5) if measured[node] else 0.0
+        if seen < 0.95 * extracted[node] - 0.01e-15:
+            raise MeasurementError(f"the nodes deck sees {seen * 1e15:.3f} fF from {node} to ch, "
+                                   f"the extraction gives {extracted[node] * 1e15:.3f} fF")
+
+
+def fit_figures(parameters):
+    return {f"{group}_{name}_fit_rms_uv": fit.rms * 1e6 for (group, name), fit in step_fits(parameters).items()}
 
 
 def environment():
@@ -500,6 +556,7 @@ def environment():
 
 def figures(parameters):
     return {
+        "ch_coupling_ff": sum(parameters["hold_coupling_f"].values()) * 1e15,
         "c1_pf": parameters["c1_f"] * 1e12,
         "c2_pf": parameters["c2_f"] * 1e12,
         "ch_pf": parameters["ch_f"] * 1e12,
@@ -508,7 +565,7 @@ def figures(parameters):
         "residue": parameters["residue"],
         "reset_step_uv": np.mean(list(parameters["reset_step"].values())) * 1e6,
         "hold_step_uv": value_at_level(parameters["hold_step"]["ch"], 0.5) * 1e6,
-        "glitch_area_nvs": parameters["glitch_area_vs"] * 1e9,
+        "glitch_area_nvs": max(parameters["glitch_area_step"], key=lambda point: abs(point[0]))[1] * 1e9,
         "buffer_noise_uv": parameters["buffer_noise_uv"],
     }
 
@@ -517,14 +574,15 @@ def main():
     env = environment()
     folder = run_dir()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    view, coupling, note = core_view(netlist)
+    view, coupling, couplings, note = core_view(netlist)
 
     nodes_log = simulate("nodes", folder, header, netlist)
     curves, hold_coupling = parse_capacitance(nodes_log)
+    check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")
     noise = parse_noise(simulate("noise", folder, header, netlist))
     simulate("steps", folder, header, netlist)
-    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), curves)
+    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), curves, couplings)
 
     parameters = {
         "view": view,
@@ -537,7 +595,7 @@ def main():
         "ch_f": value_at_level(curves["ch"], 0.5),
         "coupling_f": coupling,
         "junction": {node: [[level, farad] for level, farad in curve] for node, curve in curves.items()},
-        "hold_coupling_f": {node: value_at_level(curve, 0.5) for node, curve in hold_coupling.items() if curve},
+        "hold_coupling_f": couplings,
         "buffer_transfer": transfer,
         "buffer_noise_uv": noise * 1e6,
         "timing": {"clock_hz": CLOCK_HZ, "clocks_per_word": CLOCKS_PER_WORD},
@@ -546,7 +604,7 @@ def main():
     if note:
         parameters["notes"] = [note]
     (folder / "model_params.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    for name, value in figures(parameters).items():
+    for name, value in {**figures(parameters), **fit_figures(parameters)}.items():
         print(f"{name} = {value:.6g}")
 
 

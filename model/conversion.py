@@ -6,13 +6,17 @@ from typing import NamedTuple
 import numpy as np
 from numpy.polynomial import Polynomial
 
-from model.parameters import checked, read
+from model.parameters import NODES, STEP_DEGREE, STEP_LEVELS, ParameterError, checked, read
 from model.selector import BITS, role_table
 
 # tables are taken around mid-scale, where the decks give the small-signal capacitances
 MID = 0.5
 PRESET_CYCLES = 9
 HOLD_CLOCKS = 3
+
+# half clocks from the hold opening to the next hold edge: the reset clock, then each bit's phi1 and phi2
+SLOTS = 2 * (BITS + 1)
+STEP_TABLES = ("step", "share_step", "hold_step")
 
 # the convert bench reads VOUT this long before the next hold edge
 READ_LEAD = 2e-9
@@ -32,6 +36,13 @@ class Core(NamedTuple):
     share_shift: float
     hold_shift: Polynomial
     share_gain: float
+    couplings: dict
+    avdd: float
+
+
+class StepFit(NamedTuple):
+    polynomial: Polynomial
+    rms: float
 
 
 class Conversion(NamedTuple):
@@ -45,6 +56,21 @@ class Conversion(NamedTuple):
 def fitted(curve, degree):
     """Least-squares polynomial of a table in x = v - 0.5."""
     return Polynomial.fit(curve[:, 0] - MID, curve[:, 1], min(degree, len(curve) - 1)).convert()
+
+
+def step_fit(table, degree=STEP_DEGREE):
+    """Least-squares polynomial of a step table in x = v - 0.5, and the rms of what it leaves."""
+    table = np.asarray(table, dtype=float)
+    if len(table) < max(STEP_LEVELS, degree + 1):
+        raise ParameterError(f"a step table of {len(table)} levels can't be fitted, {STEP_LEVELS} needed")
+    polynomial = Polynomial.fit(table[:, 0] - MID, table[:, 1], degree).convert()
+    left = table[:, 1] - polynomial(table[:, 0] - MID)
+    return StepFit(polynomial, float(np.sqrt(np.mean(left**2))))
+
+
+def step_fits(params):
+    """The fit of every step table, keyed by table and switch or node."""
+    return {(group, name): step_fit(table) for group in STEP_TABLES for name, table in params[group].items()}
 
 
 def node_capacitance(curve, small_signal):
@@ -63,6 +89,8 @@ def build_core(params, capacitor_ratio, share_gain):
         "ch": params["ch_f"],
     }
     capacitance = {node: node_capacitance(params["junction"][node], small_signal[node]) for node in small_signal}
+    fits = step_fits(params)
+    steps = {group: {name: fits[group, name].polynomial for name in params[group]} for group in STEP_TABLES}
     return Core(
         vrefp=params["vrefp"],
         vrefn=params["vrefn"],
@@ -70,13 +98,15 @@ def build_core(params, capacitor_ratio, share_gain):
         coupling=coupling,
         capacitance=capacitance,
         charge={node: curve.integ() for node, curve in capacitance.items()},
-        step={switch: fitted(curve, 2) for switch, curve in params["step"].items()},
-        share_step={node: fitted(curve, 2) for node, curve in params["share_step"].items()},
+        step=steps["step"],
+        share_step=steps["share_step"],
         reset_step=dict(params["reset_step"]),
-        hold_step={node: fitted(curve, 2) for node, curve in params["hold_step"].items()},
+        hold_step=steps["hold_step"],
         share_shift=float(np.mean(params["share_close_shift"][:, 1])),
         hold_shift=Polynomial.fit(*params["hold_close_step"].T, 1).convert(),
         share_gain=share_gain,
+        couplings=dict(params["hold_coupling_f"]),
+        avdd=params["avdd_v"],
     )
 
 
@@ -110,11 +140,17 @@ def coupled(core, floating_node, floating, change):
     return floating + core.coupling / (own + core.coupling) * change
 
 
-def shared_voltages(words, roles, core, nodes_before):
-    """Voltage of C1 and C2 at the end of each word's last share, which the hold then joins."""
+def converted(words, roles, core, nodes_before):
+    """Voltage of C1 and C2 at the end of each word's last share, which the hold then joins, and the
+    voltage of each switched net of the core in every half clock of the conversion."""
     words = np.asarray(words, dtype=int)
+    count = len(words)
+    nets = {net: np.zeros((count, SLOTS)) for net in ("n1", "n2", "rs", "c1p", "c1n", "c2p", "c2n", "sh")}
     v1 = charged(nodes_before[0], core.vrefn, core.reset_step["n1"], core.residue)
     v2 = charged(nodes_before[1], core.vrefn, core.reset_step["n2"], core.residue)
+    nets["n1"][:, :2] = v1[:, None]
+    nets["n2"][:, :2] = v2[:, None]
+    nets["rs"][:, 0] = core.avdd
     for k in range(BITS):
         high = (words >> k & 1) == 1
         first = roles[:, k] > 0
@@ -135,11 +171,49 @@ def shared_voltages(words, roles, core, nodes_before):
         v2 = np.where(first, floating, after)
         v = shared(core, v1, v2, floating)
 
+        phi1, phi2 = 2 * k + 2, 2 * k + 3
+        nets["n1"][:, phi1], nets["n2"][:, phi1] = v1, v2
+        nets["n1"][:, phi2] = nets["n2"][:, phi2] = v
+        for gate, chosen in (("c1p", first & high), ("c1n", first & ~high), ("c2p", ~first & high),
+                             ("c2n", ~first & ~high)):
+            nets[gate][:, phi1] = np.where(chosen, core.avdd, 0.0)
+        nets["sh"][:, phi2] = core.avdd
+
         # the share switch stays closed from the last share into the hold
         if k < BITS - 1:
             v1 = v + core.share_step["n1"](v - MID)
             v2 = v + core.share_step["n2"](v - MID)
-    return v
+    nets["shb"] = core.avdd - nets["sh"]
+    return v, nets
+
+
+def shared_voltages(words, roles, core, nodes_before):
+    """Voltage of C1 and C2 at the end of each word's last share."""
+    return converted(words, roles, core, nodes_before)[0]
+
+
+def opened_nets(core, hold):
+    """Each switched net just after the hold opens, as the net traces of converted() name them."""
+    hold = np.asarray(hold, dtype=float)
+    nets = {node: hold + core.hold_step[node](hold - MID) for node in NODES}
+    nets.update({gate: np.zeros_like(hold) for gate in ("rs", "c1p", "c1n", "c2p", "c2n", "sh")})
+    nets["shb"] = np.full_like(hold, core.avdd)
+    return nets
+
+
+def coupled_move(core, nets, opened, ch):
+    """CH's move from its opened value as the nets move from theirs, by each coupling over CH's own C.
+
+    Only the nodes and the switch gates count. vrefp and vrefn spike while a charge switch draws on
+    their 50 ohm lines and are back within a few nanoseconds, which puts about 0.1 uV into a frame
+    average through 0.5 fF, and avdd and the hold gates keep still until the next hold.
+    """
+    own = core.capacitance["ch"](np.asarray(ch) - MID)
+    move = 0.0
+    for net, farad in core.couplings.items():
+        if net in nets:
+            move = move + farad * (nets[net] - opened[net]) / own
+    return move
 
 
 def horner(coefficients, x):
@@ -150,12 +224,14 @@ def horner(coefficients, x):
 
 
 def hold_sequence(shared_v, core, start_ch):
-    """Hold voltage of each word: the charge of C1, C2 and CH, shared, with CH keeping the last held value."""
+    """Hold voltage of each word: the charge of C1, C2 and CH, shared, with CH at the last held value
+    moved by the next conversion's nodes."""
     group = core.charge["n1"] + core.charge["n2"]
     charge = list((group + core.charge["ch"]).coef)
     capacitance = list((group + core.charge["ch"]).deriv().coef)
     ch_charge = list(core.charge["ch"].coef)
     ch_step = list(core.hold_step["ch"].coef)
+    node_step = {node: list(core.hold_step[node].coef) for node in NODES}
     group_charge = group(np.asarray(shared_v) - MID)
 
     hold = np.empty(len(group_charge))
@@ -170,6 +246,14 @@ def hold_sequence(shared_v, core, start_ch):
         hold[n] = x + MID
         previous = x + horner(ch_step, x)
         ch[n] = previous + MID
+
+        # Only the nodes' move counts in the charge that CH brings to the next hold. The share switch
+        # closes for the last share while CH floats, but the step deck's holds close it with the hold
+        # switches, so the hold's closing shift counts its gate already.
+        if n + 1 < len(group_charge):
+            opened = {node: hold[n] + horner(node_step[node], x) for node in NODES}
+            ends = {node: shared_v[n + 1] for node in NODES}
+            previous += coupled_move(core, ends, opened, ch[n])
     return hold, ch
 
 
@@ -189,8 +273,24 @@ def preset(core, start):
     return ch, v1, v2
 
 
-def buffer_output(hold, ch, previous_ch, params):
-    """VOUT read just before the next hold edge, and VOUT's mean over the word."""
+def frame_moves(nets, core, hold, ch):
+    """CH's move at the end of each word's frame and its mean over the frame after the hold opens.
+
+    Frame n carries the conversion of word n + 1, and the last frame has none.
+    """
+    after = {net: np.roll(trace, -1, axis=0) for net, trace in nets.items()}
+    start = {net: value[:, None] for net, value in opened_nets(core, hold).items()}
+    move = coupled_move(core, after, start, ch[:, None]) + np.zeros((len(hold), SLOTS))
+    move[-1] = 0.0
+    return move[:, -1], move.mean(axis=1)
+
+
+def buffer_output(hold, ch, previous, move_end, move_mean, params):
+    """VOUT read just before the next hold edge, and VOUT's mean over the word.
+
+    ch is CH just after the hold opens and previous VOUT's input before the hold edge; CH then moves
+    by move_end by the end of the frame and by move_mean on average.
+    """
     transfer = params["buffer_transfer"]
     settle = params["buffer_settle"]
     period = params["timing"]["clocks_per_word"] / params["timing"]["clock_hz"]
@@ -203,14 +303,17 @@ def buffer_output(hold, ch, previous_ch, params):
     def remaining(t):
         return np.interp(t, settle[:, 0], settle[:, 1], left=1.0)
 
-    old, joined, final = through(previous_ch), through(hold), through(ch)
-    held = final + remaining(read) * (old - joined) + remaining(read - opening) * (joined - final)
+    old, joined, final = through(previous), through(hold), through(ch)
+    left = remaining(read) * (old - joined) + remaining(read - opening) * (joined - final)
+    held = through(ch + move_end) + left
 
-    # the settling up to the hold opening, then the glitch area against the held value
+    # the settling up to the hold opening, then the glitch area of this step
     time = np.linspace(0.0, opening, 2001)
     settle_area = np.trapezoid(remaining(time), time)
-    average = (joined * opening + settle_area * (old - joined) + held * (period - opening)
-               + params["glitch_area_vs"]) / period
+    glitch = Polynomial.fit(*params["glitch_area_step"].T, 1).convert()
+    plateau = through(ch + move_mean) + left
+    average = (joined * opening + settle_area * (old - joined) + plateau * (period - opening)
+               + glitch(old - held)) / period
     return held, average
 
 
@@ -222,14 +325,15 @@ def convert(words, roles, core, params, start_v):
     # the reset meets each node where the last hold left it, which needs the holds first
     nodes = (np.full(len(words), start_1), np.full(len(words), start_2))
     for _ in range(2):
-        v = shared_voltages(words, roles, core, nodes)
+        v, nets = converted(words, roles, core, nodes)
         hold, ch = hold_sequence(v, core, start_ch)
         nodes = (
             np.concatenate([[start_1], (hold + core.hold_step["n1"](hold - MID))[:-1]]),
             np.concatenate([[start_2], (hold + core.hold_step["n2"](hold - MID))[:-1]]),
         )
-    previous_ch = np.concatenate([[start_ch], ch[:-1]])
-    held, average = buffer_output(hold, ch, previous_ch, params)
+    move_end, move_mean = frame_moves(nets, core, hold, ch)
+    previous = np.concatenate([[start_ch], (ch + move_end)[:-1]])
+    held, average = buffer_output(hold, ch, previous, move_end, move_mean, params)
     return Conversion(v, hold, ch, held, average)
 
 
@@ -265,8 +369,8 @@ def core_model(params, ratio):
     return core
 
 
-def held_outputs(words, params, start_v, ratio=None):
-    """VOUT of each word as the convert bench reads it, from reset with CH at start_v.
+def outputs(words, params, start_v, ratio=None):
+    """The conversion of a word sequence from reset with CH at start_v, as the convert bench reads it.
 
     params is the parameter file's path or its object. The first word is the one taken during the
     presets. ratio is C1/C2 - 1 as the ratio deck measures it, the systematic one unless given.
@@ -274,4 +378,9 @@ def held_outputs(words, params, start_v, ratio=None):
     params = read(params) if isinstance(params, (str, Path)) else checked(params)
     ratio = params["ratio_systematic"] if ratio is None else ratio
     roles = role_table(words)
-    return convert(words, roles, core_model(params, ratio), params, start_v).held
+    return convert(words, roles, core_model(params, ratio), params, start_v)
+
+
+def held_outputs(words, params, start_v, ratio=None):
+    """VOUT of each word read just before the next hold edge."""
+    return outputs(words, params, start_v, ratio).held

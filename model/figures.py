@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.conversion import convert, core_model
+from model.conversion import convert, core_model, step_fits
 from model.noise import ktc_noise_rms
 from model.selector import MIDSCALE, fixed_roles, ntf_peak_gain, role_table
 from model.spectrum import in_band
@@ -67,6 +67,11 @@ def figures(params):
         ("buffer_noise_uv", buffer * 1e6, "estimate from .noise, as the parameter file gives it"),
         ("ntf_peak_gain", ntf_peak_gain(), "from the loop filter as the logic rounds it"),
     ]
+
+    # fits of the step tables
+    for (group, name), fit in step_fits(params).items():
+        rows.append((f"{group}_{name}_fit_rms_uv", fit.rms * 1e6,
+                     f"rms that the quadratic leaves of the {len(params[group][name])} levels of {group}.{name}"))
 
     # the same sine with the selector removed
     unshaped = in_band(run(test_sine, core, params, shaped=False).output, CYCLES)

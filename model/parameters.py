@@ -9,13 +9,26 @@ import numpy as np
 NODES = ("n1", "n2")
 SWITCHES = ("c1p", "c1n", "c2p", "c2n")
 
+# nets of the core that ch may couple to, by how they move while ch is held
+FOLLOWED_NETS = NODES
+GATE_NETS = SWITCHES + ("rs", "sh", "shb")
+STILL_NETS = ("vrefp", "vrefn", "avdd", "hd", "hdb")
+
 # bounds that only a unit slip or a dead deck leaves
 CAPACITANCE_RANGE = (1e-12, 100e-12)
 STEP_BOUND = 50e-3
+COUPLING_BOUND = 1e-12
 CURVE_SPAN = (0.3, 0.7)
 
-# a node charged to a reference ends a few millivolts short of it
-SPAN_TOLERANCE = 5e-3
+# Step tables are fitted with a quadratic by least squares, so five levels leave two degrees of freedom.
+# CH reaches neither reference through a few holds, so its table spans less.
+STEP_LEVELS = 5
+STEP_DEGREE = 2
+HOLD_SPAN = (0.35, 0.6)
+
+# Without dummies the charge and reset switches leave a node 5.7 to 7.6 mV short of its reference
+# at tt and 70 C.
+SPAN_TOLERANCE = 15e-3
 
 
 
@@ -72,7 +85,9 @@ def checked(raw):
     for key in ("c1_f", "c2_f", "ch_f"):
         params[key] = number(raw, key, *CAPACITANCE_RANGE)
     params["ratio_systematic"] = number(raw, "ratio_systematic", -0.02, 0.02)
-    params["share_error"] = number(raw, "share_error", -0.02, 0.02)
+    # The ratio deck's shares start from vrefn less the reset step, so the charge and reset steps add up,
+    # to -3.3% at tt and 70 C.
+    params["share_error"] = number(raw, "share_error", -0.1, 0.1)
     params["coupling_f"] = number(raw, "coupling_f", 0.0, 1e-12)
     params["residue"] = number(raw, "residue", 0.0, 0.1)
 
@@ -80,9 +95,9 @@ def checked(raw):
     for name, curve in params["junction"].items():
         if np.any(curve[:, 1] <= 0):
             raise ParameterError(f"junction.{name} holds a capacitance that is not positive")
-    params["step"] = grouped(raw, "step", SWITCHES, 3, STEP_BOUND)
-    params["share_step"] = grouped(raw, "share_step", NODES, 2, STEP_BOUND)
-    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, 2, STEP_BOUND, span=None)
+    params["step"] = grouped(raw, "step", SWITCHES, STEP_LEVELS, STEP_BOUND)
+    params["share_step"] = grouped(raw, "share_step", NODES, STEP_LEVELS, STEP_BOUND)
+    params["hold_step"] = grouped(raw, "hold_step", ("ch",) + NODES, STEP_LEVELS, STEP_BOUND, span=HOLD_SPAN)
     reset = raw.get("reset_step")
     if not isinstance(reset, dict):
         raise ParameterError("reset_step is missing or not an object")
@@ -93,7 +108,10 @@ def checked(raw):
     params["hold_close_shift"] = table(raw, "hold_close_shift", 1, STEP_BOUND, span=None)
     params["hold_close_step"] = table(raw, "hold_close_step", 2, STEP_BOUND, span=None)
 
-    params["glitch_area_vs"] = number(raw, "glitch_area_vs", -1e-7, 1e-7)
+    params["hold_coupling_f"] = couplings(raw, "hold_coupling_f")
+    params["avdd_v"] = number(raw, "avdd_v", 1.0, 5.0)
+
+    params["glitch_area_step"] = table(raw, "glitch_area_step", 2, 1e-7, span=None)
     params["buffer_transfer"] = table(raw, "buffer_transfer", 21, 1.0)
     params["buffer_settle"] = table(raw, "buffer_settle", 2, 2.0, span=None)
     if params["buffer_settle"][0, 0] < 0:
@@ -108,6 +126,21 @@ def checked(raw):
         "clocks_per_word": number(timing, "clocks_per_word", 16, 16),
     }
     return params
+
+
+def couplings(raw, key):
+    """Capacitance from ch to each net of the core, in farad; nets it does not name couple by nothing."""
+    inner = raw.get(key)
+    if not isinstance(inner, dict):
+        raise ParameterError(f"{key} is missing or not an object")
+    known = FOLLOWED_NETS + GATE_NETS + STILL_NETS
+    for net in inner:
+        if net not in known:
+            raise ParameterError(f"{key} names {net}, which is no net of the core that the model knows")
+    for net in FOLLOWED_NETS:
+        if net not in inner:
+            raise ParameterError(f"{key} gives no coupling to {net}")
+    return {net: number(inner, net, 0.0, COUPLING_BOUND) for net in inner}
 
 
 def grouped(raw, key, names, points, value_bound, span=CURVE_SPAN):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.convert_bench import agreement, deck_text, kit_cells, logic_power, printed
+from measure.convert_bench import agreement, deck_text, kit_cells, logic_power, printed, spread
 from measure.measure import MeasurementError
 
 BODY = """convert title
@@ -69,9 +69,27 @@ def test_agreement_known_answer():
     assert agreement(transistor, model) == pytest.approx(100e-6)
 
 
-def test_agreement_refuses_flat_model_and_count_mismatch():
+def test_spread_leaves_out_the_mean_difference():
+    transistor = np.linspace(0.3, 0.7, 8)
+    model = transistor + 50e-6 + np.array([100e-6, -100e-6] * 4)
+    assert agreement(transistor, model) == pytest.approx(np.hypot(100e-6, 50e-6))
+    assert spread(transistor, model) == pytest.approx(100e-6)
+    assert spread(transistor, transistor + 70e-6) == pytest.approx(0.0, abs=1e-12)
+
+    # a model that lies above on the first half and below on the second
+    tilted = transistor + np.repeat([30e-6, -10e-6], 4)
+    assert spread(transistor, tilted) == pytest.approx(20e-6)
+    assert agreement(transistor, tilted) == pytest.approx(np.sqrt(500) * 1e-6)
+
+
+@pytest.mark.parametrize("measure", [agreement, spread])
+def test_agreement_refuses_flat_dead_or_unequal_outputs(measure):
     transistor = np.linspace(0.3, 0.7, 8)
     with pytest.raises(MeasurementError):
-        agreement(transistor, np.full(8, 0.5))
+        measure(transistor, np.full(8, 0.5))
     with pytest.raises(MeasurementError):
-        agreement(transistor, transistor[:7])
+        measure(np.zeros(8), transistor)
+    with pytest.raises(MeasurementError):
+        measure(transistor, transistor[:7])
+    with pytest.raises(MeasurementError):
+        measure(transistor, np.where(np.arange(8) == 3, np.nan, transistor))

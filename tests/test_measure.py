@@ -6,6 +6,7 @@ from measure.measure import (
     MeasurementError,
     falling_edges,
     fit_held,
+    frame_averages,
     glitch_area,
     held_outputs,
     read_words,
@@ -126,6 +127,51 @@ def test_held_outputs_read_before_the_next_hold_edge(delay, expected):
     assert [value for _, value in held] == pytest.approx(expected)
 
 
+def frames(levels=(0.35, 0.65, 0.5, 0.45)):
+    """Hold edges each 1 us from 0.5 us; VOUT ramps to each level over 10 ns from 0.1 us after its edge
+    and falls by 50 uV over 10 ns from 0.6 us after it."""
+    time = np.linspace(0, 5e-6, 50001)
+    edges = [0.5e-6 + n * 1e-6 for n in range(len(levels))]
+    ramps = [(edge + offset, level) for edge in edges
+             for offset, level in ((-1e-9, 0.0), (1e-9, 3.3), (0.2e-6, 3.3), (0.202e-6, 0.0))]
+    hold = np.interp(time, *zip(*ramps))
+    corners, values, previous = [0.0], [0.5], 0.5
+    for edge, level in zip(edges, levels):
+        corners += [edge + 0.1e-6, edge + 0.11e-6, edge + 0.6e-6, edge + 0.61e-6]
+        values += [previous, level, level, level - 50e-6]
+        previous = level - 50e-6
+    vout = np.interp(time, corners, values)
+    words = [(edge - 0.2e-6, code) for edge, code in zip(edges, (10, 20, 30, 40))]
+    return time, vout, hold, words
+
+
+def test_frame_averages_known():
+    time, vout, hold, words = frames()
+    averages = frame_averages(time, vout, hold, words, 1.65, 0.0)
+    assert [code for code, _ in averages] == [10, 20, 30]
+    expected = []
+    for previous, level in ((0.5, 0.35), (0.35 - 50e-6, 0.65), (0.65 - 50e-6, 0.5)):
+        area = 0.1 * previous + 0.01 * (previous + level) / 2 + 0.49 * level + 0.01 * (level - 25e-6)
+        expected.append(area + 0.39 * (level - 50e-6))
+    assert [mean for _, mean in averages] == pytest.approx(expected, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("change", ["dead", "flat", "low", "high"])
+def test_frame_averages_fail_on_a_dead_flat_or_wrong_output(change):
+    time, vout, hold, words = frames()
+    vout = {"dead": np.zeros_like(vout), "flat": np.full_like(vout, 0.5), "low": vout - 0.2,
+            "high": vout + 0.3}[change]
+    with pytest.raises(MeasurementError):
+        frame_averages(time, vout, hold, words, 1.65, 0.0)
+
+
+def test_frame_averages_need_two_hold_edges():
+    time, vout, hold, words = frames()
+    hold[time > 1.0e-6] = 0.0
+    with pytest.raises(MeasurementError):
+        frame_averages(time, vout, hold, words, 1.65, 0.0)
+
+
 def hold_opening(amplitude, tau):
     time = np.linspace(0, 2e-6, 200001)
     hold = np.where((time >= 0.2e-6) & (time < 0.5e-6), 3.3, 0.0)
@@ -147,6 +193,17 @@ def test_glitch_area_of_a_decaying_opening_step(amplitude):
 def test_glitch_area_is_zero_for_a_clean_hold():
     time, vout, hold = hold_opening(0.0, 20e-9)
     assert abs(glitch_area(time, vout, hold, 1.65, 0.2e-6, 1.5e-6)) < 1e-18
+
+
+def test_glitch_area_leaves_out_a_move_counted_apart():
+    time, vout, hold = hold_opening(-10e-3, 20e-9)
+    moved = np.where(time > 0.8e-6, 40e-6 * (time - 0.8e-6) / 0.7e-6, 0.0)
+    area = glitch_area(time, vout + moved, hold, 1.65, 0.2e-6, 1.5e-6, moved)
+    assert area == pytest.approx(-10e-3 * 20e-9, rel=0.01)
+
+    # the same move left in is a ramp whose area ends 40 uV below its end value
+    plain = glitch_area(time, vout + moved, hold, 1.65, 0.2e-6, 1.5e-6)
+    assert plain - area == pytest.approx(-40e-6 * (0.3e-6 + 0.7e-6 / 2), rel=0.01)
 
 
 def test_glitch_area_needs_a_hold_opening():

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import held_outputs
-from model.conversion import build_core, core_model, ratio_bench, shared_voltages
+from model.conversion import build_core, core_model, outputs, ratio_bench, shared_voltages, step_fit
 from model.noise import hold_filter_power, ktc_noise_rms, thermal
 from model.parameters import ParameterError, checked, read
 from model.selector import fixed_roles, reached_sum, role_table
@@ -34,7 +34,8 @@ def ideal():
     raw["hold_close_step"] = [[-0.1, 0.0], [0.1, 0.0]]
     raw["buffer_transfer"] = [[v, v] for v, _ in raw["buffer_transfer"]]
     raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
-    raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0, glitch_area_vs=0.0)
+    raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0)
+    raw["glitch_area_step"] = [[-0.1, 0.0], [0.1, 0.0]]
     raw.update(c1_f=16e-12, c2_f=16e-12, ch_f=16e-12)
     return raw
 
@@ -167,6 +168,87 @@ def test_slow_buffer_leaves_part_of_the_last_step():
     assert held[1] == pytest.approx(fast[1] - remaining * (fast[1] - fast[0]), abs=1e-9)
 
 
+PERIOD = 16 / 12.288e6
+CH_VOLT_PER_FARAD = 3.3 / 16e-12
+
+# the frame after the hold opens holds 26 half clocks of the next conversion and is 13 of 16 clocks
+FLOAT = 13 / 16
+
+
+def coupled(**farads):
+    raw = ideal()
+    raw["hold_coupling_f"] = {"n1": 0.0, "n2": 0.0, **farads}
+    return raw
+
+
+def test_ch_follows_the_next_conversion_of_the_nodes():
+    words = [2048] * 20 + [4095] * 20
+    held = held_outputs(words, coupled(n1=0.5e-15, n2=0.5e-15), 0.5)
+    plain = held_outputs(words, ideal(), 0.5)
+
+    # mid-scale words leave the nodes where the hold left them, then the next word ends them near vrefp
+    assert np.max(np.abs(held[:19] - plain[:19])) < 1e-12
+    assert held[19] - plain[19] == pytest.approx(1e-15 / 16e-12 * (0.3 + 4095 * LSB - 0.5), rel=1e-3)
+
+
+def test_a_gate_pulse_moves_the_frame_average_alone():
+    words = [2048] * 10 + [1000] * 10
+    reset = outputs(words, coupled(rs=1e-15), 0.5)
+    plain = outputs(words, ideal(), 0.5)
+    assert np.max(np.abs(reset.held - plain.held)) < 1e-12
+
+    # the reset gate is high for one half clock of the 26
+    expected = 1e-15 * CH_VOLT_PER_FARAD / 26 * FLOAT
+    assert reset.average[:-1] - plain.average[:-1] == pytest.approx(np.full(19, expected), rel=1e-6)
+    assert reset.average[-1] == pytest.approx(plain.average[-1], abs=1e-12)
+
+
+@pytest.mark.parametrize("gate, sign", [("sh", 1), ("shb", -1)])
+def test_the_last_share_leaves_ch_moved_at_the_read(gate, sign):
+    words = [2048] * 10 + [3000] * 10
+    share = outputs(words, coupled(**{gate: 1e-15}), 0.5)
+    plain = outputs(words, ideal(), 0.5)
+
+    # the share gate closes in each bit's phi2 and stays closed into the next hold
+    move = sign * 1e-15 * CH_VOLT_PER_FARAD
+    assert share.held[:-1] - plain.held[:-1] == pytest.approx(np.full(19, move), rel=1e-6)
+
+    # and vout then settles from the moved value through the first 100 ns of the next hold
+    settle = np.where(np.arange(19) > 0, 0.5 * 1e-7 / PERIOD, 0.0)
+    assert share.average[:-1] - plain.average[:-1] == pytest.approx(move * (12 / 26 * FLOAT + settle), rel=1e-6)
+
+
+def test_glitch_area_follows_the_step_of_vout():
+    raw = ideal()
+    raw["glitch_area_step"] = [[-0.2, 0.0], [0.2, -2e-11]]
+    words = [2048] * 10 + [4095]
+    glitch = outputs(words, raw, 0.5).average - outputs(words, ideal(), 0.5).average
+
+    # -1e-11 V s at no step, 5e-11 V s less for each volt that vout falls
+    step = 0.5 - (0.5 + (4095 * LSB - 0.2) * 2 / 3)
+    assert glitch[5] == pytest.approx(-1e-11 / PERIOD, rel=1e-4)
+    assert glitch[10] == pytest.approx((-1e-11 - 5e-11 * step) / PERIOD, rel=1e-3)
+
+
+def test_step_fit_known_answer():
+    levels = np.array([0.3, 0.4, 0.5, 0.6, 0.7])
+    x = levels - 0.5
+    quadratic = -6e-3 + 2e-4 * x - 5e-4 * x**2
+
+    # a deviation that no quadratic on these levels takes up
+    deviation = 1e-6 * np.array([1, -4, 6, -4, 1])
+    fit = step_fit(np.column_stack([levels, quadratic + deviation]))
+    assert fit.polynomial.coef == pytest.approx([-6e-3, 2e-4, -5e-4], abs=1e-12)
+    assert fit.rms == pytest.approx(1e-6 * np.sqrt(14), rel=1e-6)
+
+
+@pytest.mark.parametrize("count", [3, 4])
+def test_step_fit_needs_five_levels(count):
+    levels = np.linspace(0.3, 0.7, count)
+    with pytest.raises(ParameterError, match="5 needed"):
+        step_fit(np.column_stack([levels, np.zeros(count)]))
+
+
 def test_junction_curvature_keeps_the_charge():
     params = read(EXAMPLE)
     core = build_core(params, 0.0, 1.0)
@@ -207,12 +289,38 @@ def test_ktc_noise_scales_with_temperature_and_capacitance():
 def test_example_file_reads():
     params = read(EXAMPLE)
     assert params["c1_f"] == pytest.approx(16.05e-12)
-    assert params["step"]["c1p"].shape == (3, 2)
+    assert params["step"]["c1p"].shape == (5, 2)
+
+
+@pytest.mark.parametrize("group, name", [("step", "c2n"), ("share_step", "n1"), ("hold_step", "ch")])
+def test_step_table_of_four_levels_fails(group, name):
+    raw = example()
+    raw[group][name] = raw[group][name][:2] + raw[group][name][3:]
+    with pytest.raises(ParameterError, match="5 needed"):
+        checked(raw)
+
+
+def test_hold_table_that_does_not_spread_fails():
+    raw = example()
+    raw["hold_step"]["n1"] = [[v, s] for v, s in zip((0.42, 0.45, 0.5, 0.55, 0.58), (1e-5,) * 5)]
+    with pytest.raises(ParameterError, match="hold_step.n1"):
+        checked(raw)
+
+
+@pytest.mark.parametrize("couplings, message", [({"n1": 0.0, "n2": 0.0, "a_12_34#": 1e-16}, "a_12_34#"),
+                                                ({"n1": 0.0}, "n2"), ({"n1": 0.0, "n2": 1e-9}, "outside"),
+                                                ({"n1": 0.0, "n2": "0.5f"}, "not a number")])
+def test_bad_hold_couplings_fail(couplings, message):
+    raw = example()
+    raw["hold_coupling_f"] = couplings
+    with pytest.raises(ParameterError, match=message):
+        checked(raw)
 
 
 @pytest.mark.parametrize("key", ["c1_f", "ch_f", "residue", "junction", "step", "share_step", "reset_step",
                                  "hold_step", "buffer_transfer", "buffer_settle", "buffer_noise_uv", "timing",
-                                 "share_error", "coupling_f", "temp_c", "view"])
+                                 "share_error", "coupling_f", "temp_c", "view", "hold_coupling_f", "avdd_v",
+                                 "glitch_area_step"])
 def test_missing_key_fails(key):
     raw = example()
     del raw[key]
@@ -292,6 +400,8 @@ def test_command_prints_the_figures(tmp_path):
         assert np.isfinite(float(figures[name]))
     assert 70 < float(figures["sndr_db"]) < 84
     assert "parameter c1_f" in result.stdout
+    for name in ("step_c1p", "share_step_n2", "hold_step_ch"):
+        assert float(figures[f"{name}_fit_rms_uv"]) >= 0
 
 
 def test_command_fails_without_its_parameter_file(tmp_path):

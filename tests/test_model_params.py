@@ -6,8 +6,8 @@ import pytest
 
 from measure import model_params
 from measure.measure import MeasurementError
-from measure.model_params import (WAVES, assemble, buffer_transfer, core_view, hold_close_steps,
-                                  parse_capacitance, parse_noise, transient_parameters)
+from measure.model_params import (WAVES, assemble, buffer_transfer, check_hold_coupling, core_view,
+                                  hold_close_steps, parse_capacitance, parse_noise, transient_parameters)
 
 PERIOD = 1 / 12.288e6
 STEP = 0.25e-9
@@ -21,16 +21,19 @@ SHARE_STEP = {"n1": 4e-5, "n2": 7e-5}
 HOLD_STEP = {"ch": 1.2e-4, "n1": 3e-5, "n2": 5e-5}
 REFERENCE = {"c1p": ("n1", 0.7), "c1n": ("n1", 0.3), "c2p": ("n2", 0.7), "c2n": ("n2", 0.3)}
 
-# phi1 requests, share and hold of each clock
+# phi1 requests, share and hold of each clock, as the step deck has them
 SEQUENCE = {
-    0: ["rs"], 1: ["c1p"], 2: ["c2n"], 3: ["sh"], 5: ["c1n"], 6: ["c2p"], 7: ["c1n"], 8: ["c2p"],
-    9: ["c1p"], 10: ["c1p"], 11: ["c2n"], 12: ["sh"], 14: ["c1p"], 15: ["c2n"], 16: ["c1n"], 17: ["c2p"],
-    18: ["rs"], 19: ["c1p", "sh"], 21: ["rs"], 22: ["c2p", "sh"], 24: ["c1n", "c2n"],
-    25: ["hd"], 26: ["hd"], 27: ["hd"], 29: ["c1p", "c2p"], 30: ["hd"], 31: ["hd"], 32: ["hd"],
-    34: ["c1n", "c2n"], 35: ["hd"], 36: ["hd"], 37: ["hd"],
+    0: ["rs"], 1: ["c1n"], 2: ["c1p", "sh"], 4: ["c1n"], 5: ["c2n"], 6: ["sh"], 8: ["rs"], 9: ["c2n"],
+    10: ["c2p", "sh"], 12: ["c1p"], 13: ["c2p"], 14: ["sh"], 16: ["c1p"], 17: ["c2p"], 18: ["c1n"], 19: ["c2n"],
+    20: ["hd"], 21: ["hd"], 22: ["hd"], 24: ["c1p"], 25: ["c2p"],
+    26: ["hd"], 27: ["hd"], 28: ["hd"], 29: ["sh"], 31: ["c1p"], 32: ["c2p"],
+    33: ["hd"], 34: ["hd"], 35: ["hd"], 37: ["c1n"], 38: ["c2n"],
+    39: ["hd"], 40: ["hd"], 41: ["hd"], 42: ["sh"], 44: ["c1n"], 45: ["c2n"],
+    46: ["hd"], 47: ["hd"], 48: ["hd"], 50: ["c1p"], 51: ["c2p"],
 }
-CLOCKS = 39
+CLOCKS = 53
 CURVES = {"n1": [(0.25, C1), (0.75, C1)], "n2": [(0.25, C2), (0.75, C2)], "ch": [(0.25, CH), (0.75, CH)]}
+QUIET = dict.fromkeys(("n1", "n2", "vrefp", "vrefn", "hd", "hdb"), 0.0)
 
 
 def charge_step(gate, before):
@@ -72,7 +75,7 @@ def synthetic(vdd=VDD):
     gates = {gate: gate_wave(time, values, vdd) for gate, values in spans.items()}
     events = sorted((span[0] + 0.1e-9, span[1] + 0.9e-9, gate) for gate, values in spans.items()
                     for span in values if not (gate == "sh" and any(abs(span[0] - h[0]) < 1e-12 for h in spans["hd"])))
-    level = {"n1": 0.0, "n2": 0.0, "ch": 0.3}
+    level = {"n1": 0.0, "n2": 0.0, "ch": 0.18}
     nodes = {name: np.zeros_like(time) for name in level}
     cursor = dict.fromkeys(level, 0)
 
@@ -133,7 +136,7 @@ def waves():
 @pytest.fixture(scope="module")
 def parameters(waves, tmp_path_factory):
     path = write_waves(tmp_path_factory.mktemp("steps") / "steps_wave.txt", *waves)
-    return transient_parameters(path, VDD, CURVES)
+    return transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def interpolated(points, level):
@@ -144,7 +147,7 @@ def interpolated(points, level):
 def test_charge_steps_known(parameters):
     for gate in REFERENCE:
         points = parameters["step"][gate]
-        assert len(points) >= 3
+        assert len(points) >= 5
         for level in (0.3, 0.5, 0.7):
             assert interpolated(points, level) == pytest.approx(charge_step(gate, level), abs=2e-6)
 
@@ -163,13 +166,14 @@ def test_reset_share_and_hold_steps(parameters):
         assert all(value == pytest.approx(step, abs=1e-7) for _, value in parameters["share_step"][node])
     for node, step in HOLD_STEP.items():
         points = parameters["hold_step"][node]
-        assert len(points) == 3
+        assert len(points) == 5
         assert all(value == pytest.approx(step, abs=1e-7) for _, value in points)
 
     # the ideal core loses no charge when a switch closes
     for key in ("share_close_shift", "hold_close_shift", "hold_close_step"):
         assert all(abs(value) < 1e-7 for _, value in parameters[key])
     assert len(parameters["hold_close_step"]) >= 2
+    assert len(parameters["share_step"]["n1"]) == 5
 
 
 def test_hold_close_steps_known_answer():
@@ -183,9 +187,11 @@ def test_hold_close_steps_known_answer():
 
 
 def test_ratio_and_share_error_known(parameters):
-    first = 0.3 + RESET_STEP
-    with_c1 = (C1 * (0.7 + charge_step("c1p", first)) + C2 * first) / (C1 + C2) + sum(SHARE_STEP.values()) / 2 - 0.3
-    with_c2 = (C2 * (0.7 + charge_step("c2p", first)) + C1 * first) / (C1 + C2) + sum(SHARE_STEP.values()) / 2 - 0.3
+    # each charged node was charged to vrefn once after the reset, the other one left at the reset
+    reset = 0.3 + RESET_STEP
+    charged = {gate: 0.3 + charge_step(gate, reset) for gate in ("c1n", "c2n")}
+    with_c1 = (C1 * (0.7 + charge_step("c1p", charged["c1n"])) + C2 * reset) / (C1 + C2) + sum(SHARE_STEP.values()) / 2 - 0.3
+    with_c2 = (C2 * (0.7 + charge_step("c2p", charged["c2n"])) + C1 * reset) / (C1 + C2) + sum(SHARE_STEP.values()) / 2 - 0.3
     assert parameters["ratio_systematic"] == pytest.approx(with_c1 / with_c2 - 1, abs=1e-7)
     assert parameters["ratio_systematic"] > 5e-4
     assert parameters["share_error"] == pytest.approx((with_c1 + with_c2) / 0.4 - 1, abs=1e-7)
@@ -198,12 +204,17 @@ def test_residue_known(parameters):
 
 
 def test_glitch_and_settling_known(parameters):
-    assert parameters["glitch_area_vs"] == pytest.approx(-HOLD_STEP["ch"] * BUFFER_TAU, rel=0.03)
+    # every hold leaves the same opening step, and the buffer has settled long before the opening
+    for _, area in parameters["glitch_area_step"]:
+        assert area == pytest.approx(-HOLD_STEP["ch"] * BUFFER_TAU, rel=0.03)
+    assert len(parameters["glitch_area_step"]) == 4
     settle = np.array(parameters["buffer_settle"])
     assert settle[0, 1] == pytest.approx(1, abs=0.01)
     assert settle[-1, 1] == pytest.approx(0, abs=1e-9)
+
+    # the largest step is the second hold's, from the lowest level to the fourth
     levels = [level for level, _ in parameters["hold_step"]["ch"]]
-    distance = max(levels) - (min(levels) + HOLD_STEP["ch"])
+    distance = levels[3] - (levels[0] + HOLD_STEP["ch"])
     at = 30e-9
     expected = (distance * math.exp(-at / BUFFER_TAU) - HOLD_STEP["ch"]) / (distance - HOLD_STEP["ch"])
     assert np.interp(at, settle[:, 0], settle[:, 1]) == pytest.approx(expected, abs=0.01)
@@ -229,45 +240,45 @@ def changed(tmp_path, waves, **columns):
 def test_flat_node_fails(tmp_path, waves):
     path = changed(tmp_path, waves, n1=np.full_like(waves[0], 0.5))
     with pytest.raises(MeasurementError, match="no switching"):
-        transient_parameters(path, VDD, CURVES)
+        transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def test_dead_hold_gate_fails(tmp_path, waves):
     path = changed(tmp_path, waves, hd=np.zeros_like(waves[0]))
     with pytest.raises(MeasurementError, match="gate hd"):
-        transient_parameters(path, VDD, CURVES)
+        transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def test_wrong_supply_fails(tmp_path, waves):
     path = changed(tmp_path, waves, avdd=np.full_like(waves[0], 2.97))
     with pytest.raises(MeasurementError, match="avdd"):
-        transient_parameters(path, VDD, CURVES)
+        transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def test_dead_buffer_fails(tmp_path, waves):
     path = changed(tmp_path, waves, vout=np.zeros_like(waves[0]))
     with pytest.raises(MeasurementError, match="not following"):
-        transient_parameters(path, VDD, CURVES)
+        transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def test_wrong_reference_level_fails(tmp_path, waves):
     path = changed(tmp_path, waves, vrefp=np.full_like(waves[0], 0.65))
     with pytest.raises(MeasurementError, match="step"):
-        transient_parameters(path, VDD, CURVES)
+        transient_parameters(path, VDD, CURVES, QUIET)
 
 
 def test_missing_and_garbled_waves_fail(tmp_path, waves):
     with pytest.raises(MeasurementError, match="missing"):
-        transient_parameters(tmp_path / "absent.txt", VDD, CURVES)
+        transient_parameters(tmp_path / "absent.txt", VDD, CURVES, QUIET)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time n1\n0 0.3\n")
     with pytest.raises(MeasurementError):
-        transient_parameters(garbled, VDD, CURVES)
+        transient_parameters(garbled, VDD, CURVES, QUIET)
     values = dict(waves[1])
     values["n2"] = values["n2"].copy()
     values["n2"][100] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
-        transient_parameters(write_waves(tmp_path / "nan.txt", waves[0], values), VDD, CURVES)
+        transient_parameters(write_waves(tmp_path / "nan.txt", waves[0], values), VDD, CURVES, QUIET)
 
 
 # printed logs
@@ -367,9 +378,40 @@ def test_assemble_puts_corner_and_core_first():
 def test_core_view(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text(".subckt hulda_core vrefp vrefn ch\nxc1a n1 vss cap_cmim w=36.5u l=36.5u\n.ends\n")
-    assert core_view(schematic)[:2] == ("schematic", 0.0)
+    view, coupling, couplings, note = core_view(schematic)
+    assert (view, coupling) == ("schematic", 0.0)
+    assert couplings == QUIET and "schematic" in note
     extracted = tmp_path / "extracted.spice"
-    extracted.write_text(".subckt hulda_core vrefp vrefn ch\nCw0 n1 n2 0.5f\nCw1 n1 vss 3f\nCw2 n2 ch 1f\n.ends\n")
-    view, coupling, note = core_view(extracted)
+    extracted.write_text(".subckt hulda_core vrefp vrefn ch\nCw0 n1 n2 0.5f\nCw1 n1 vss 3f\nCw2 n2 ch 1f\n"
+                         "Cw3 ch hd 0.2f\nCw4 ch vss 5f\n.ends\n")
+    view, coupling, couplings, note = core_view(extracted)
     assert view == "extracted" and note is None
     assert coupling == pytest.approx(0.5e-15)
+    assert couplings == {**QUIET, "n2": pytest.approx(1e-15), "hd": pytest.approx(0.2e-15)}
+
+
+def test_core_view_fails_on_a_net_the_model_cannot_move(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt hulda_core vrefp vrefn ch\nCw0 n1 n2 0.5f\nCw1 ch a_12_34# 0.1f\n.ends\n")
+    with pytest.raises(MeasurementError, match="a_12_34#"):
+        core_view(extracted)
+
+
+def test_nodes_deck_must_see_the_extracted_coupling():
+    measured = {"n1": [(0.25, 1.0e-15), (0.75, 1.0e-15)], "n2": [(0.25, 0.3e-15), (0.75, 0.3e-15)]}
+    check_hold_coupling(measured, {**QUIET, "n1": 1.0e-15, "n2": 0.3e-15})
+    with pytest.raises(MeasurementError, match="n2"):
+        check_hold_coupling(measured, {**QUIET, "n1": 1.0e-15, "n2": 0.6e-15})
+
+
+def test_glitch_areas_leave_out_the_coupled_move(tmp_path, waves, parameters):
+    # a 1 fF coupling from n1 moves ch, and vout with it, by up to 25 uV as the nodes switch
+    time, values = waves
+    moved = values["vout"] + 1e-15 / CH * values["n1"]
+    path = write_waves(tmp_path / "steps_wave.txt", time, {**values, "vout": moved})
+    counted = transient_parameters(path, VDD, CURVES, {**QUIET, "n1": 1e-15})
+    for (step, area), (plain_step, plain_area) in zip(counted["glitch_area_step"], parameters["glitch_area_step"]):
+        assert step == pytest.approx(plain_step, abs=30e-6)
+        assert area == pytest.approx(plain_area, abs=1e-15)
+    left = transient_parameters(path, VDD, CURVES, QUIET)["glitch_area_step"]
+    assert max(abs(area - plain) for (_, area), (_, plain) in zip(left, parameters["glitch_area_step"])) > 1e-13
