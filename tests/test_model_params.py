@@ -7,7 +7,7 @@ import pytest
 from measure import model_params
 from measure.measure import MeasurementError
 from measure.model_params import (WAVES, assemble, buffer_transfer, check_hold_coupling, core_view,
-                                  hold_close_steps, parse_capacitance, parse_noise, transient_parameters)
+                                  hold_close_steps, parse_capacitance, parse_noise, spread, transient_parameters)
 
 PERIOD = 1 / 12.288e6
 STEP = 0.25e-9
@@ -174,6 +174,15 @@ def test_reset_share_and_hold_steps(parameters):
         assert all(abs(value) < 1e-7 for _, value in parameters[key])
     assert len(parameters["hold_close_step"]) >= 2
     assert len(parameters["share_step"]["n1"]) == 5
+
+
+def test_step_tables_need_five_levels_over_the_span():
+    points = [(level, -1e-3) for level in (0.29, 0.4, 0.5, 0.6, 0.69)]
+    assert spread(points, "c1p step", (0.3, 0.7)) == points
+    with pytest.raises(MeasurementError, match="4 levels"):
+        spread(points[:2] + points[3:], "c1p step", (0.3, 0.7))
+    with pytest.raises(MeasurementError, match="5 from 0.3 to 0.7"):
+        spread([(level + 0.05, step) for level, step in points], "c1p step", (0.3, 0.7))
 
 
 def test_hold_close_steps_known_answer():
