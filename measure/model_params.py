@@ -49,6 +49,9 @@ BUFFER_ERROR_BOUND = 0.02
 NOISE_RANGE = (0.1e-6, 100e-6)
 SUPPLY_TOLERANCE = 0.01
 
+# a hold step smaller than this leaves too little to read the settling from
+LEAST_SETTLE_STEP = 0.02
+
 # the charge residue is fitted where the distance is between these shares of the step
 RESIDUE_FIT = (2e-4, 1e-2)
 RESIDUE_LEAST_STEP = 0.25
@@ -396,7 +399,7 @@ def holds(waves, curves):
         before = [waves.at(node, closing - BEFORE_CLOSING) for node in ("n1", "n2", "ch")]
         events.append({"edge": edges[edges > closing][0], "clean": waves.quiet_before(closing),
                        "before": waves.at("vout", closing - 1e-9), "ch_before": before[2],
-                       "held": waves.at("ch", release - 1e-9), "opening": opening,
+                       "held": waves.at("ch", release - 1e-9), "release": release, "opening": opening,
                        "conserved": conserved_level([curves["n1"], curves["n2"], curves["ch"]], before),
                        "read": waves.floating_read(BOTH_NODES, opening)})
     return events
@@ -422,6 +425,29 @@ def buffer_settle(waves, events):
     if abs(fraction[np.searchsorted(offsets, opening - edge)]) > 0.05:
         raise MeasurementError("vout has not followed the hold step when the hold opens")
     return [[float(t), float(f)] for t, f in zip(offsets, fraction)]
+
+
+def hold_settle_areas(waves, events):
+    """Area of VOUT's settling inside each hold over the step that it makes, against that step.
+
+    A large step slews, so its settling takes longer than a small one's, and the model takes the
+    area at each step from this table rather than from the largest step's settling.
+    """
+    points = []
+    for event in events:
+        end = event["release"] - 1e-9
+        start, joined = waves.at("vout", event["edge"]), waves.at("vout", end)
+        if abs(joined - start) < LEAST_SETTLE_STEP:
+            continue
+        inside = (waves.time > event["edge"]) & (waves.time < end)
+        window_time = np.concatenate([[event["edge"]], waves.time[inside], [end]])
+        window_vout = np.concatenate([[start], waves.wave["vout"][inside], [joined]])
+        points.append((joined - start, np.trapezoid(window_vout - joined, window_time) / (start - joined)))
+    points = merged(points, spacing=1e-3)
+    if not points or points[0][0] > 0 or points[-1][0] < 0:
+        raise MeasurementError(f"hold settling read at steps {[round(step, 3) for step, _ in points]}, "
+                               "one up and one down needed")
+    return points
 
 
 def coupled_path(waves, couplings, ch_farad):
@@ -510,6 +536,7 @@ def transient_parameters(path, vdd, curves, couplings):
         "hold_close_step": hold_close_steps(hold_events),
         "glitch_area_step": glitch_steps(waves, hold_events, moved),
         "buffer_settle": settle,
+        "hold_settle_step": hold_settle_areas(waves, hold_events),
     }
 
 

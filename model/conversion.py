@@ -307,9 +307,8 @@ def buffer_output(hold, ch, previous, move_end, move_mean, params):
     left = remaining(read) * (old - joined) + remaining(read - opening) * (joined - final)
     held = through(ch + move_end) + left
 
-    # the settling up to the hold opening, then the glitch area of this step
-    time = np.linspace(0.0, opening, 2001)
-    settle_area = np.trapezoid(remaining(time), time)
+    # the settling up to the hold opening and the glitch area after it, each at this step
+    settle_area = np.interp(joined - old, *params["hold_settle_step"].T)
     glitch = Polynomial.fit(*params["glitch_area_step"].T, 1).convert()
     plateau = through(ch + move_mean) + left
     average = (joined * opening + settle_area * (old - joined) + plateau * (period - opening)

@@ -116,6 +116,9 @@ def checked(raw):
     params["buffer_settle"] = table(raw, "buffer_settle", 2, 2.0, span=None)
     if params["buffer_settle"][0, 0] < 0:
         raise ParameterError("buffer_settle starts before the hold edge")
+    params["hold_settle_step"] = table(raw, "hold_settle_step", 2, 1e-6, span=None)
+    if params["hold_settle_step"][0, 0] > 0 or params["hold_settle_step"][-1, 0] < 0:
+        raise ParameterError("hold_settle_step does not hold a step each way")
     params["buffer_noise_uv"] = number(raw, "buffer_noise_uv", 0.0, 1000.0)
 
     timing = raw.get("timing")

@@ -36,6 +36,7 @@ def ideal():
     raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
     raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0)
     raw["glitch_area_step"] = [[-0.1, 0.0], [0.1, 0.0]]
+    raw["hold_settle_step"] = [[-0.1, 5e-8], [0.1, 5e-8]]
     raw.update(c1_f=16e-12, c2_f=16e-12, ch_f=16e-12)
     return raw
 
@@ -230,6 +231,20 @@ def test_glitch_area_follows_the_step_of_vout():
     assert glitch[10] == pytest.approx((-1e-11 - 5e-11 * step) / PERIOD, rel=1e-3)
 
 
+def test_hold_settling_follows_the_step_of_vout():
+    raw = ideal()
+    raw["hold_settle_step"] = [[-0.2, 40e-9], [0.2, 20e-9]]
+    words = [2048] * 10 + [4095, 4095]
+    settle = outputs(words, raw, 0.5).average - outputs(words, ideal(), 0.5).average
+
+    # vout rises by two thirds of the word's step into the first hold, a third of it into the next
+    rise = (4095 * LSB - 0.2) * 2 / 3
+    assert settle[5] == pytest.approx(0.0, abs=1e-12)
+    for index, step in ((10, rise), (11, rise / 3)):
+        area = np.interp(step, [-0.2, 0.2], [40e-9, 20e-9])
+        assert settle[index] == pytest.approx((area - 50e-9) * -step / PERIOD, rel=1e-6)
+
+
 def test_step_fit_known_answer():
     levels = np.array([0.3, 0.4, 0.5, 0.6, 0.7])
     x = levels - 0.5
@@ -300,6 +315,13 @@ def test_step_table_of_four_levels_fails(group, name):
         checked(raw)
 
 
+def test_hold_settling_of_one_direction_fails():
+    raw = example()
+    raw["hold_settle_step"] = [[0.07, 1.85e-08], [0.29, 3.34e-08]]
+    with pytest.raises(ParameterError, match="each way"):
+        checked(raw)
+
+
 def test_hold_table_that_does_not_spread_fails():
     raw = example()
     raw["hold_step"]["n1"] = [[v, s] for v, s in zip((0.42, 0.45, 0.5, 0.55, 0.58), (1e-5,) * 5)]
@@ -320,7 +342,7 @@ def test_bad_hold_couplings_fail(couplings, message):
 @pytest.mark.parametrize("key", ["c1_f", "ch_f", "residue", "junction", "step", "share_step", "reset_step",
                                  "hold_step", "buffer_transfer", "buffer_settle", "buffer_noise_uv", "timing",
                                  "share_error", "coupling_f", "temp_c", "view", "hold_coupling_f", "avdd_v",
-                                 "glitch_area_step"])
+                                 "glitch_area_step", "hold_settle_step"])
 def test_missing_key_fails(key):
     raw = example()
     del raw[key]

@@ -413,6 +413,14 @@ def test_nodes_deck_must_see_the_extracted_coupling():
         check_hold_coupling(measured, {**QUIET, "n1": 1.0e-15, "n2": 0.6e-15})
 
 
+def test_hold_settling_known(parameters):
+    # vout follows ch through 15 ns, ch follows the nodes through 1 ns from 0.4 ns before the hold edge
+    steps = [step for step, _ in parameters["hold_settle_step"]]
+    assert min(steps) < -0.2 and max(steps) > 0.2
+    for _, area in parameters["hold_settle_step"]:
+        assert area == pytest.approx(BUFFER_TAU + 1e-9 - 0.4e-9, rel=0.01)
+
+
 def test_glitch_areas_leave_out_the_coupled_move(tmp_path, waves, parameters):
     # a 1 fF coupling from n1 moves ch, and vout with it, by up to 25 uV as the nodes switch
     time, values = waves
