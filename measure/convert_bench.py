@@ -112,6 +112,21 @@ def stop(process):
         process.wait()
 
 
+def read_params(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path} is not readable JSON: {error}") from error
+
+
+def as_extracted(raw):
+    """The parameters with the nodes' capacitance of the netlist that the transistors simulate."""
+    extracted = raw.get("as_extracted")
+    if not isinstance(extracted, dict) or set(extracted) != {"c1_f", "c2_f", "ch_f", "junction"}:
+        raise MeasurementError("the parameter file holds no as_extracted capacitances")
+    return {**raw, **extracted}
+
+
 def model_outputs(folder, codes, process):
     """The model's conversion of the captured words, with its parameters from this corner."""
     from model.conversion import outputs
@@ -119,7 +134,7 @@ def model_outputs(folder, codes, process):
     params = folder / "model_params.json"
     if process.wait() != 0 or not params.is_file():
         raise MeasurementError("the model's block decks failed, see model_params.log")
-    return outputs(codes, params, START_V)
+    return outputs(codes, as_extracted(read_params(params)), START_V)
 
 
 def differences(transistor, model):

@@ -78,9 +78,9 @@ def assemble(deck_text, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, source=None):
     deck = folder / f"{name}.sp"
-    deck.write_text(assemble((DECKS / f"{name}.sp").read_text(), header, netlist))
+    deck.write_text(assemble((DECKS / f"{source or name}.sp").read_text(), header, netlist))
     start = monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -603,13 +603,23 @@ def main():
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     view, coupling, couplings, note = core_view(netlist)
 
-    nodes_log = simulate("nodes", folder, header, netlist)
-    curves, hold_coupling = parse_capacitance(nodes_log)
+    # The model takes the nodes' C(V) from a copy of the netlist with the extractor's zero-area and
+    # lumped junctions mended, as the nodes bench does. The steps, read on the netlist as extracted,
+    # and the convert bench's comparison use the curves of the netlist as extracted.
+    from measure.nodes_bench import mended
+    text, zero, lumped = mended(Path(netlist).read_text())
+    mended_netlist = folder / "netlist_mended.spice"
+    mended_netlist.write_text(text)
+    print(f"zero_area_fingers = {zero}")
+    print(f"lumped_junctions = {lumped}")
+    curves, _ = parse_capacitance(simulate("nodes_mended", folder, header, str(mended_netlist), "nodes"))
+    extracted_curves, hold_coupling = parse_capacitance(simulate("nodes", folder, header, netlist))
     check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")
     noise = parse_noise(simulate("noise", folder, header, netlist))
     simulate("steps", folder, header, netlist)
-    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), curves, couplings)
+    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), extracted_curves,
+                                     couplings)
 
     parameters = {
         "view": view,
@@ -622,6 +632,13 @@ def main():
         "ch_f": value_at_level(curves["ch"], 0.5),
         "coupling_f": coupling,
         "junction": {node: [[level, farad] for level, farad in curve] for node, curve in curves.items()},
+        "as_extracted": {
+            "c1_f": value_at_level(extracted_curves["n1"], 0.5),
+            "c2_f": value_at_level(extracted_curves["n2"], 0.5),
+            "ch_f": value_at_level(extracted_curves["ch"], 0.5),
+            "junction": {node: [[level, farad] for level, farad in curve]
+                         for node, curve in extracted_curves.items()},
+        },
         "hold_coupling_f": couplings,
         "buffer_transfer": transfer,
         "buffer_noise_uv": noise * 1e6,

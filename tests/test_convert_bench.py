@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import convert_bench
 from measure.convert_bench import agreement, deck_text, kit_cells, logic_power, printed, spread
 from measure.measure import MeasurementError
 
@@ -93,3 +94,21 @@ def test_agreement_refuses_flat_dead_or_unequal_outputs(measure):
         measure(transistor, transistor[:7])
     with pytest.raises(MeasurementError):
         measure(transistor, np.where(np.arange(8) == 3, np.nan, transistor))
+
+
+def test_as_extracted_swaps_in_the_capacitances_of_the_netlist_as_extracted():
+    raw = {"c1_f": 16e-12, "c2_f": 16e-12, "ch_f": 16.1e-12, "junction": {"n1": [[0.5, 16e-12]]}, "residue": 1e-6,
+           "as_extracted": {"c1_f": 16.2e-12, "c2_f": 16.3e-12, "ch_f": 16.4e-12,
+                            "junction": {"n1": [[0.5, 16.2e-12]]}}}
+    swapped = convert_bench.as_extracted(raw)
+    assert (swapped["c1_f"], swapped["c2_f"], swapped["ch_f"]) == (16.2e-12, 16.3e-12, 16.4e-12)
+    assert swapped["junction"] == {"n1": [[0.5, 16.2e-12]]}
+    assert swapped["residue"] == 1e-6
+    assert raw["c1_f"] == 16e-12
+
+
+def test_as_extracted_fails_without_its_capacitances():
+    with pytest.raises(MeasurementError):
+        convert_bench.as_extracted({"c1_f": 16e-12})
+    with pytest.raises(MeasurementError):
+        convert_bench.as_extracted({"as_extracted": {"c1_f": 16e-12}})
