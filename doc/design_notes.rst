@@ -601,3 +601,85 @@ its dummy. Without the charge and reset dummies those complements drive nothing,
 loads removed the bench read 1.19 ns of non-overlap at ff_hot from edges that no switch sees. It now judges
 the charge and reset switches on their own gates and gives 2.01 to 3.66 ns over the corners (`signoff sim
 signoff/hulda.toml phase`, schematic).
+
+Redrawn core: coupling through the devices
+------------------------------------------
+
+CH's couplings in the first core were mostly through the hold switch itself. Its alternating source and
+drain stripes, 0.67 um apart, gave 2.16 fF from the node to CH, and the gate fringe 0.9 fF to the hold gate,
+on each device. The hold switch and CH's dummy now sit under CH, their stripes leave at opposite ends
+instead of being strapped across the device, and grounded Metal1 lies over every gate. This left 0.03 fF to
+each node and 0.38 fF to the hold gate (`signoff sim signoff/core.toml coupling`). The first drawing of that
+Metal1 was 0.31 um wide, which needs 0.22 um of space to the stripes instead of 0.18 um, so it is 0.30 um.
+The same problem appeared on the share gate's PMOS half, whose stripes coupled the nodes by 74.9 fF until
+grounded Metal1 of the least width (0.16 um) went over its gates, which leaves 2.0 fF. The wider metal used
+at the hold pair would have added 110 fF to each node.
+
+Two LVS failures came on the way. CH's dummy first had a top strap of its own that the stack to TopMetal1
+did not reach, so it formed a separate net, and a Metal2 strap now joins both straps. With CH built from one
+unit, the planted fault of the model rows, C2's hold switches were left on a net of their own because CH
+reached C2's bank only through the unit plates. Each hold pair's TopMetal1 now runs to the middle line over
+the CH column.
+
+Extracted junctions of the redrawn core
+---------------------------------------
+
+The first extraction of the redrawn core gave -30.2 to -36.1 fF/V on the nodes where the schematic gave
+-3.89 to +2.26 fF/V (`signoff sim signoff/hulda.toml nodes`, all three corners at -10 and 70 C). Magic
+gives the diffusion of a net that no finger claims to one finger of that net as extra area: one hold dummy
+finger on each node carried as=154.9p and ps=1918u, where its own stripe is 1.36 um2, and the lump holds the
+PMOS's p+ stripes counted again as n+ junction. The PMOS fingers carry their own area as well, so the
+netlist counts it twice and with the wrong polarity. The layout can't avoid it, because the p+ and n+
+diffusions of one node always meet on the same net. The nodes bench now also simulates a copy of the
+netlist in which a junction larger than its finger's outer stripe takes the area of the finger's other side,
+and zero-area fingers keep a tiny area so the kit's wrapper does not add default junctions. The copy gives
+-3.21 to +3.17 fF/V over the six points. The rows on the netlist as extracted stand in signoff/pending with a
+reason that starts with 'tool:'. The model takes the nodes' C(V) from the copy, and the convert bench
+compares the model with the transistors on the capacitances of the netlist as extracted.
+
+Model bounds without the charge dummies
+---------------------------------------
+
+Without dummies the charge switches leave about -5.7 mV at VREFP and -6.8 mV at VREFN, and the reset leaves
+-7.6 mV at tt and 70 C. The ratio deck's shares start from VREFN less the reset step, so the share error read
+-3.3% and the model refused it against its old bound of 2%, and the step tables fell up to 7.7 mV short of
+0.3 and 0.7 V against a 5 mV tolerance. The bounds are now 10% and 15 mV, because these steps are physical
+and the model's own steps explain the share error to 6e-6.
+
+Step tables at five levels
+--------------------------
+
+The step deck now reads every charge, share and hold step at five levels or more, which needs 52 clocks
+instead of 39, because each read leaves the next half clock empty and a hold lasts three clocks. It takes 28%
+longer than the three-level deck (275 s against 214 s with both run side by side at tt, schematic core).
+In the first five-level deck the share at VREFN came between the second reset and the second ratio share,
+so C1 entered its ratio share carrying the share switch's opening step while C2 entered at the plain reset
+level, and the ratio read -6.7e-6 where the old deck gave +9.2e-6. That share now comes before the reset.
+
+Frame averages of VOUT
+----------------------
+
+The first frame averages of the model were 1.31 mV rms off the transistors' at tt while the held values
+agreed (`signoff sim signoff/hulda.toml convert --corner tt --schematic`). The model took the largest step's
+settling area inside the hold for every word, but a slewing buffer settles a 0.05 V step with 16.5 ns of
+area and a 0.22 V step with 27.6 ns. The step deck now reads the area at each of its holds and the model
+interpolates it, which gave 125 uV rms. The glitch area after the opening also grows with the step, from
++2.6 pV s for a 0.29 V rise to -20.9 pV s for a 0.23 V fall, and the model takes it as a straight line in the
+step. A first attempt read the glitch area against CH put through the buffer's transfer, which also removed
+CH's own spike at the opening edge that the model does not have, and read 7.29 instead of 2.55 pV s.
+
+What is left is the settling area. On the same run the interpolated areas lay 0.2 to 0.6 ns above the
+transistors' at the judged words' steps, which is 40 to 100 uV of frame average on a 0.2 V step, and a
+quadratic fit of the five holds was no closer (up to 1.3 ns below). The frame-average spread row stands in
+signoff/pending with its figure. A deck of the buffer alone over a grid of starting levels and steps would
+read the area more closely than more holds in the step deck.
+
+Share switch counted twice in the hold
+--------------------------------------
+
+The model's held values lay 95 to 103 uV below the transistors' at tt with a spread of only 3.3 uV. The step
+deck closes the share switch together with the hold switches, as the presets do, so the hold's closing shift
+that it measures holds the share channel's charge spread over C1, C2 and CH. In a conversion the share switch
+is already closed from the last share, whose own closing shift had counted that charge. The model now takes
+two thirds of the share shift out of the hold's shift in a conversion and keeps it in the presets. On the
+same run the held values then agreed within 5.9 uV rms.

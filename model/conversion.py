@@ -35,6 +35,7 @@ class Core(NamedTuple):
     hold_step: dict
     share_shift: float
     hold_shift: Polynomial
+    closed_share_shift: float
     share_gain: float
     couplings: dict
     avdd: float
@@ -91,6 +92,12 @@ def build_core(params, capacitor_ratio, share_gain):
     capacitance = {node: node_capacitance(params["junction"][node], small_signal[node]) for node in small_signal}
     fits = step_fits(params)
     steps = {group: {name: fits[group, name].polynomial for name in params[group]} for group in STEP_TABLES}
+
+    # The step deck closes the share switch together with the hold switches, as the presets do, so its
+    # hold shift holds the share channel's charge spread over all three capacitors. In a conversion the
+    # share switch is already closed from the last share, whose own shift counted that charge.
+    share_shift = float(np.mean(params["share_close_shift"][:, 1]))
+    pair = small_signal["n1"] + small_signal["n2"]
     return Core(
         vrefp=params["vrefp"],
         vrefn=params["vrefn"],
@@ -102,8 +109,9 @@ def build_core(params, capacitor_ratio, share_gain):
         share_step=steps["share_step"],
         reset_step=dict(params["reset_step"]),
         hold_step=steps["hold_step"],
-        share_shift=float(np.mean(params["share_close_shift"][:, 1])),
+        share_shift=share_shift,
         hold_shift=Polynomial.fit(*params["hold_close_step"].T, 1).convert(),
+        closed_share_shift=share_shift * pair / (pair + small_signal["ch"]),
         share_gain=share_gain,
         couplings=dict(params["hold_coupling_f"]),
         avdd=params["avdd_v"],
@@ -242,7 +250,7 @@ def hold_sequence(shared_v, core, start_ch):
         x = previous
         for _ in range(4):
             x -= (horner(charge, x) - total) / horner(capacitance, x)
-        x += core.hold_shift(x - previous)
+        x += core.hold_shift(x - previous) - core.closed_share_shift
         hold[n] = x + MID
         previous = x + horner(ch_step, x)
         ch[n] = previous + MID

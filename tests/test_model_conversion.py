@@ -144,8 +144,12 @@ def test_close_shifts_move_every_code_alike():
     difference = held_outputs(words, raw, 0.5) - held_outputs(words, ideal(), 0.5)
     settled = difference[[39, 79, 119]]
     assert np.ptp(settled) < 1e-7
-    # a share shift halves at each later share, a hold shift stays through the hold memory
-    assert settled[0] == pytest.approx(-100e-6 * 2 * (1 - 2.0**-12) - 50e-6 * 1.5, rel=0.02)
+    # A share shift halves at each later share, and a hold shift stays through the hold memory. The
+    # deck's hold shift holds the share channel's charge over three equal capacitors, which a conversion
+    # has already counted at its last share.
+    pair, ch = 2 * raw["c1_f"], raw["ch_f"]
+    hold_shift = -50e-6 + 100e-6 * pair / (pair + ch)
+    assert settled[0] == pytest.approx(-100e-6 * 2 * (1 - 2.0**-12) + hold_shift * 1.5, rel=0.02)
 
 
 def test_hold_shift_follows_the_step_on_ch():
