@@ -78,9 +78,9 @@ def assemble(deck_text, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(name, folder, header, netlist, source=None):
+def simulate(name, folder, header, netlist):
     deck = folder / f"{name}.sp"
-    deck.write_text(assemble((DECKS / f"{source or name}.sp").read_text(), header, netlist))
+    deck.write_text(assemble((DECKS / f"{name}.sp").read_text(), header, netlist))
     start = monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -606,14 +606,15 @@ def main():
     # The model takes the nodes' C(V) from a copy of the netlist with the extractor's zero-area and
     # lumped junctions mended, as the nodes bench does. The steps, read on the netlist as extracted,
     # and the convert bench's comparison use the curves of the netlist as extracted.
-    from measure.nodes_bench import mended
+    # CH's curve comes from the netlist as extracted, because the nodes deck loads CH with the buffer.
+    from measure.nodes_bench import mended, node_curves
     text, zero, lumped = mended(Path(netlist).read_text())
     mended_netlist = folder / "netlist_mended.spice"
     mended_netlist.write_text(text)
     print(f"zero_area_fingers = {zero}")
     print(f"lumped_junctions = {lumped}")
-    curves, _ = parse_capacitance(simulate("nodes_mended", folder, header, str(mended_netlist), "nodes"))
     extracted_curves, hold_coupling = parse_capacitance(simulate("nodes", folder, header, netlist))
+    curves = {**extracted_curves, **node_curves(folder, "nodes_mended", header, str(mended_netlist))}
     check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")
     noise = parse_noise(simulate("noise", folder, header, netlist))

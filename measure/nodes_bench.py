@@ -122,7 +122,8 @@ def curves(log):
     return found
 
 
-def simulate(folder, name, header, netlist):
+def node_curves(folder, name, header, netlist):
+    """Each node's capacitance against its voltage, simulated on one netlist."""
     deck = folder / f"{name}.sp"
     deck.write_text(assemble(DECK.read_text(), header, netlist))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -132,7 +133,11 @@ def simulate(folder, name, header, netlist):
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
         raise MeasurementError(f"ngspice on {name}.sp failed: {reason}")
-    return {node: slope(curve) for node, curve in curves(log).items()}
+    return curves(log)
+
+
+def simulate(folder, name, header, netlist):
+    return {node: slope(curve) for node, curve in node_curves(folder, name, header, netlist).items()}
 
 
 def main():
