@@ -1,7 +1,7 @@
 hulda-dac node capacitance against voltage and the buffer's static transfer
 * At tt and -10 C the buffer's transfer sweep failed gmin stepping at every point and reached its
 * operating points only through a transient op. A 1e12 ohm shunt on every node lets gmin stepping
-* converge and moves no capacitance by a printed digit.
+* converge. At that point it moved the capacitances by under 1e-9 of their value and the transfer not at all.
 .options rshunt=1e12
 .include $ROOT/design/hulda_bias.spice
 .include $ROOT/design/hulda_buf.spice
