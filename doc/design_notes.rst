@@ -683,3 +683,18 @@ that it measures holds the share channel's charge spread over C1, C2 and CH. In 
 is already closed from the last share, whose own closing shift had counted that charge. The model now takes
 two thirds of the share shift out of the hold's shift in a conversion and keeps it in the presets. On the
 same run the held values then agreed within 5.9 uV rms.
+
+Planted fault of the model rows
+-------------------------------
+
+The planted fault with CH of one unit instead of eight no longer moves a model figure. The five-level step
+deck reads its charge steps at the levels that its holds leave on the nodes, and with a 2 pF CH those holds
+land elsewhere, so the parameter run read c1n at four levels and stopped before the model ran (`signoff sim
+signoff/hulda.toml model --corner ff_hot --at temp=70` on a copy with the fault applied). The fault is still
+caught, because the ktc_noise row then has no value, but not by its figure. Two other slips were tried on
+copies, both in the schematic and the layout. The share gate's PMOS half with 6.8 um fingers instead of 68 um
+left the mended nodes at -14.4 to -15.9 fF/V at ss_cold (nodes bench), which gives about a third of the
+second harmonic of the first core and is not expected to fail the shaping row. The share switch without its
+dummies left a -4.75 mV opening step at every share, and the model stopped with "the sine is not the largest
+tone in band" at tt and ss_cold at 70 C. Neither was kept. A fault that moves a model figure on this core is
+still to be found, and it stands in signoff/pending.
