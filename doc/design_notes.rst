@@ -693,8 +693,9 @@ land elsewhere, so the parameter run read c1n at four levels and stopped before 
 signoff/hulda.toml model --corner ff_hot --at temp=70` on a copy with the fault applied). The fault is still
 caught, because the ktc_noise row then has no value, but not by its figure. Two other slips were tried on
 copies, both in the schematic and the layout. The share gate's PMOS half with 6.8 um fingers instead of 68 um
-left the mended nodes at -14.4 to -15.9 fF/V at ss_cold (nodes bench), which gives about a third of the
-second harmonic of the first core and is not expected to fail the shaping row. The share switch without its
+left the mended nodes at -14.4 to -15.9 fF/V at ss_cold (nodes bench). Scaled from the first core's 8.6 uV
+of harmonic at -41 fF/V that is about 3 uV, which would leave the shaping row met, so it was not run through
+the model. The share switch without its
 dummies left a -4.75 mV opening step at every share, and the model stopped with "the sine is not the largest
 tone in band" at tt and ss_cold at 70 C. Neither was kept. A fault that moves a model figure on this core is
 still to be found, and it stands in signoff/pending.
