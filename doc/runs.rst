@@ -3,7 +3,9 @@ Runs outside CI
 
 These runs are kept out of `make check` because they are long or because they check a case once rather than
 a limit. Each is a schematic run of `signoff sim` on benches/outside/outside.toml (or on signoff/hulda.toml
-where named), and can be repeated with `make outside`.
+where named), and can be repeated with `make outside`. The core was redrawn without the charge and reset
+dummies and with the share gate's PMOS half. The AVDD-first run below was repeated on the redrawn core. The
+charge residue, DVDD-removal, stopped-clock and crossings runs predate it and are stale until rerun.
 
 Charge residue
 --------------
@@ -32,9 +34,10 @@ AVDD before DVDD
 ----------------
 
 benches/outside/avdd_first.sp ramps AVDD from 0 V to its corner value in 100 us with DVDD and every logic
-input at 0 V, and is judged from the start of the ramp. The core has no PMOS switch halves, so no n-well
-takes current from VREFP. These are `signoff sim benches/outside/outside.toml avdd_first` on commit 1322dab
-(extracted core, other blocks schematic):
+input at 0 V, and is judged from the start of the ramp. The only PMOS of the core is the share gate's half,
+kept off, whose terminals are both on the capacitor nodes, so no n-well takes current from VREFP. These are
+`signoff sim benches/outside/outside.toml avdd_first` on commit 4a1d677, the redrawn core (extracted core,
+other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -47,29 +50,29 @@ takes current from VREFP. These are `signoff sim benches/outside/outside.toml av
      - pd_av at the end
      - Sum of switch gates, largest
    * - tt
-     - 1.7 nA
-     - 2.6 nA
-     - 2.6 nA
-     - 1.7 nA
+     - 1.2 nA
+     - 1.3 nA
+     - 1.3 nA
+     - 2.1 nA
      - 3.3 V
-     - 0.46 V
+     - 0.47 V
    * - ss_cold
-     - 2.4 nA
-     - 5.9 nA
-     - 5.7 nA
-     - 1.4 nA
+     - 1.6 nA
+     - 3.5 nA
+     - 3.4 nA
+     - 1.7 nA
      - 2.97 V
-     - 0.53 V
+     - 0.55 V
    * - ff_hot
-     - 0.75 nA
-     - 0.72 nA
-     - 0.77 nA
-     - 6.1 nA
+     - 0.34 nA
+     - 0.35 nA
+     - 0.35 nA
+     - 11.2 nA
      - 3.63 V
-     - 0.31 V
+     - 0.19 V
 
-No switch closes and power-down stays asserted, so nothing flows from VREFP to VREFN. The first cut drew up
-to 99.9 uA from VREFP at the start of the ramp.
+No switch closes and power-down stays asserted, so nothing flows from VREFP to VREFN. The first cut, whose
+switches were transmission gates, drew up to 99.9 uA from VREFP at the start of the ramp.
 
 DVDD removal
 ------------
