@@ -202,7 +202,11 @@ runs beside CH.
 
 signoff/core.toml checks the drawing with the kit's KLayout deck (antennas and density not run), Magic and
 netgen for LVS, and a capacitance extraction, and every bench of signoff/hulda.toml simulates the extracted
-core. The area is 147,320 um2 (413.2 by 356.5 um). The extracted C1 to C2 coupling is 2.0 fF, and CH's
+core. The extraction gives the diffusion of a net that no finger claims, the PMOS's p+ stripes included, to
+one NMOS finger of that net as extra n+ junction, about 155 um2 on each node, and fingers whose diffusion
+went to a neighbour carry as=0, for which the kit's MOS wrapper computes default junctions. The nodes bench
+and the model therefore also simulate a copy of the netlist with both mended, and the rows on the netlist as
+extracted stand in signoff/pending as a fault of the tool. The area is 147,320 um2 (413.2 by 356.5 um). The extracted C1 to C2 coupling is 2.0 fF, and CH's
 largest coupling to another net is 0.38 fF, to the hold gate (`signoff sim signoff/core.toml coupling`).
 
 Characteristics
@@ -377,12 +381,18 @@ Model
 
 The Python model in model/ converts word sequences through the core's charge balance, with the C1/C2 ratio
 error, the charge step of each switch at both references, the charge residue, the nodes' C(V), the C1 to C2
-coupling, the share and hold switches' closing shifts, the hold memory, the hold step and glitch, and the
-buffer's static transfer and settling. Its sign selector is a bit-exact copy of the logic, and the logic's
-testbench compares every frame with vectors that model/vectors.py writes. kT/C noise and the buffer's noise
-are estimates from .noise, added as powers to the in-band error. measure/model_params.py runs the block
-decks in benches/model/ on the extracted core with the real shifters, phase generator and buffer, and the
-convert bench runs the model on its own words to print the agreement.
+coupling, the share and hold switches' closing shifts, the hold memory, the hold step and glitch, CH's
+move through its extracted couplings while the next word converts, and the buffer's static transfer and
+settling. Every step table holds five levels or more from 0.3 to 0.7 V and is fitted by least squares with
+a quadratic, and the model prints what each fit leaves. It gives the held value at the end of each frame and
+the frame average of VOUT, which is what the audio band sees. Its sign selector is a bit-exact copy of the
+logic, and the logic's testbench compares every frame with vectors that model/vectors.py writes. kT/C noise
+and the buffer's noise are estimates from .noise, added as powers to the in-band error.
+measure/model_params.py runs the block decks in benches/model/ on the extracted core with the real shifters,
+phase generator and buffer. The nodes' C(V) is read on a copy of the extracted netlist in which the
+extractor's lumped and zero-area junctions are mended (see Layout). The convert bench runs the block decks
+beside its transient and then the model on its own words, with the capacitances of the netlist as
+extracted, to print the agreement of held values and of frame averages.
 
 .. image:: spectrum_tt.png
 
