@@ -290,7 +290,9 @@ power-down run. The cases X1 to X9 came from that reading.
        share gate, 21 fingers of 68 um kept off with its gate and well on AVDD, cancels the remaining
        slope with its p+ junctions.
      - nodes bench, rows node_cv_n1 and node_cv_n2 and their mended copies (at most 5 fF/V at every corner
-       and both temperature ends), sndr and shaping_harmonics. @@X1RUN@@
+       and both temperature ends), sndr and shaping_harmonics.
+       In make check of commit adf6dcb the mended copy gave -3.21 to +3.17 fF/V, and the model 79.26 to
+       79.63 dB at 70 C and 22.4 to 23.9 dB of suppression at the points that finished (see Datasheet).
    * - X2
      - 45 extracted fingers carried as=0, and the kit's hv MOS wrapper computes default junctions for
        them, so about 7 of the 41 fF/V were counted twice. A cancellation sized on that netlist alone
@@ -311,7 +313,8 @@ power-down run. The cases X1 to X9 came from that reading.
      - Every step table has five levels or more from 0.3 to 0.7 V and is fitted by least squares at a
        lower degree, with the fit's residual printed.
      - tests of the fit with a known answer (tests/test_model_conversion.py); model bench prints the
-       residuals. @@X3RUN@@
+       residuals.
+       The fits left at most 3.0 uV rms in make check of commit adf6dcb.
    * - X4
      - CH moved while it held: the extracted core coupled it 8.17 fF to VREFP, 2.72 fF to each node and
        about 2.5 fF to each hold gate, and the model held it constant. On ten words that the project never
@@ -322,7 +325,9 @@ power-down run. The cases X1 to X9 came from that reading.
        conversion moves the nodes, and both the convert bench and the model give the frame average of
        VOUT beside the held value.
      - coupling bench, row ch_coupling (at most 0.5 fF); convert rows agreement_frame and
-       agreement_frame_spread (at most 20 uV). @@X4RUN@@
+       agreement_frame_spread (at most 20 uV).
+       The extracted core gives 0.38 fF to the hold gate and 0.07 fF to each node (make check of commit
+       adf6dcb). The frame-average spread stands in signoff/pending.
    * - X5
      - With PD high, CLK stopped and the logic's requests left high, the phase generator's header rail
        decays, request-powered gates turn on and latch devices fight the power-down clear: 97 uA after
