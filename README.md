@@ -31,40 +31,46 @@ capacitors are joined to a 16 pF hold capacitor for three clocks, and a unity-ga
 
 The core is drawn and every bench simulates its extracted netlist (capacitance only). The other blocks are
 schematic, with junction areas and estimated wire loads. The model figures come from the Python model, whose
-parameters are measured by its own block decks at the same corner and temperature. The logic's figures come
-from its routed layout. Every figure comes from one `.ci/run` (`make check`) on a clean clone of commit
-6c16a3a with an empty HOME, which took 44.6 minutes on eight cores and 212 CPU minutes. signoff/hulda.toml
-ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
+parameters are measured by its own block decks at the same corner and temperature, with the nodes' C(V) read
+on a copy of the extracted netlist whose lumped and zero-area junctions are mended. The logic's figures come
+from its routed layout. The figures come from one `.ci/run` (`make check`) on a clean clone of commit adf6dcb
+with an empty HOME, which took @@CITIME@@. Four of the model's six points ran out of the model bench's
+15 minutes in that run and were taken from `signoff sim signoff/hulda.toml model` on commit f4b4f07, the same
+circuit and model with 45 minutes.
 
 | Figure | Limit | Result | View | Status |
 |---|---|---|---|---|
-| in-band SNDR, 0.71-span sine, 0.3% ratio error beyond the systematic one | at least 78 dB | 76.26 to 78.05 dB over the corners at -10 and 70 C, 76.26 dB at ff_hot and 70 C | model | not met, pending |
-| in-band kT/C noise, estimate | at most 7 uV | 4.51 to 5.66 uV | model | met |
+| in-band SNDR, 0.71-span sine, 0.3% ratio error beyond the systematic one | at least 78 dB | 79.26 to 80.86 dB (tt 79.63 / 80.45, ss_cold 79.26 / 79.85, ff_hot 80.50 / 80.86 at 70 / -10 C) | model | met |
+| in-band SNDR, stretch target | at least 81 dB | missed by 0.14 to 1.74 dB; without the noise estimates 80.87 to 83.16 dB, so kT/C (4.49 to 5.64 uV) and the buffer's noise (3.1 to 3.3 uV) set most of it, and at ss_cold and 70 C the residual steps as well | model | missed |
+| in-band kT/C noise, estimate | at most 7 uV | 4.49 to 5.64 uV | model | met |
 | NTF peak gain | at most 1.5 | 1.462 | model | met |
-| harmonic suppression by the shaping loop | at least 20 dB | 15.31 to 21.20 dB | model | not met, pending |
-| model against transistors, held outputs of the eight judged words | at most 150 uV rms | 67.9 uV at tt, 41.5 uV at ss_cold, 73.4 uV at ff_hot | model, extracted | met |
-| held-output error after the fit, eight judged words | at most 1 LSB | 0.569 LSB at tt, 0.504 LSB at ss_cold, 0.635 LSB at ff_hot | extracted | met |
-| offset at mid-scale, untrimmed | reported | -2.09 mV at tt, -1.42 mV at ss_cold, -2.92 mV at ff_hot | extracted | reported |
-| gain error, untrimmed | reported | +0.070% at tt, +0.051% at ss_cold, +0.092% at ff_hot | extracted | reported |
-| active power at tt, 768 kS/s, with the routed logic | at most 800 uW | 756.5 uW (677.1 uW analog and phase generator, 79.4 uW logic) | extracted, routed | met |
-| wake-up to 100 uV of the final held output | at most 10 us | 4.37 us at tt, 2.75 us at ss_cold, 4.37 us at ff_hot | extracted | met |
-| output peak after the PD release (project row) | at most VREFP + 50 mV | 0.696 V at tt, 0.693 V at ss_cold, 0.699 V at ff_hot | extracted | met |
-| power-down current, both supplies | at most 200 nA | 38.2 nA at tt, 25.8 nA at ss_cold, 75.4 nA at ff_hot | extracted | met |
+| harmonic suppression by the shaping loop | at least 20 dB | 22.38 to 34.76 dB | model | met |
+| model against transistors, held outputs of the eight judged words | at most 150 uV rms | 6.5 uV at tt, 6.2 uV at ss_cold, 9.9 uV at ff_hot | model, extracted | met |
+| model against transistors, frame averages of VOUT (project rows) | 150 uV rms, 20 uV spread | 95.1 / 107.2 / 75.3 uV rms, spread 95.1 / 105.1 / 75.2 uV (tt / ss_cold / ff_hot) | model, extracted | spread not met, pending |
+| slope of each node's capacitance, 0.3 to 0.7 V (project rows) | within 5 fF/V | -3.21 to +3.17 fF/V on the mended copy, -30.2 to -36.1 fF/V on the netlist as extracted | extracted | mended met, as extracted pending (tool) |
+| largest extracted coupling of CH to another net (project row) | at most 0.5 fF | 0.38 fF, to the hold gate | extracted | met |
+| held-output error after the fit, eight judged words | at most 1 LSB | 0.084 LSB at tt, 0.076 LSB at ss_cold, 0.125 LSB at ff_hot | extracted | met |
+| offset at mid-scale, untrimmed | reported | -6.02 mV at tt, -4.26 mV at ss_cold, -8.15 mV at ff_hot | extracted | reported |
+| gain error, untrimmed | reported | +0.274% at tt, +0.223% at ss_cold, +0.317% at ff_hot | extracted | reported |
+| active power at tt, 768 kS/s, with the routed logic | at most 800 uW | 749.1 uW (669.7 uW analog and phase generator, 79.4 uW logic) | extracted, routed | met |
+| wake-up to 100 uV of the final held output | at most 10 us | 2.75 us at tt, 2.76 us at ss_cold, 4.38 us at ff_hot | extracted | met |
+| output peak after the PD release (project row) | at most VREFP + 50 mV | 0.693 V at tt, 0.691 V at ss_cold, 0.695 V at ff_hot | extracted | met |
+| power-down current, both supplies | at most 200 nA | 38.4 nA at tt, 26.0 nA at ss_cold, 79.0 nA at ff_hot | extracted | met |
 | buffer phase margin, -10 and 70 C | at least 60 degrees | 96.3 degrees at worst (ff_hot, -10 C) | schematic | met |
-| buffer settling to 50 uV | at most 0.6 us | 0.346 us at worst (ss_cold, 70 C) | schematic | met |
+| buffer settling to 50 uV | at most 0.6 us | 0.351 us at worst (ss_cold, 70 C) | schematic | met |
 | buffer driver current at 0.7 V (project row) | at least 70 uA | 79.8 uA at worst (ss_cold, -10 C) | schematic | met |
-| buffer noise in band on CH, estimate from .noise (project row) | at most 4 uV | 3.28 uV at worst (ss_cold, 70 C) | schematic | met |
+| buffer noise in band on CH, estimate from .noise (project row) | at most 4 uV | 3.29 uV at worst (ss_cold, 70 C) | schematic | met |
 | buffer harmonics of the test sine, static transfer (project row) | at most 1.5 uV | 0.128 uV at worst (ff_hot, 70 C) | schematic | met |
-| buffer input offset, 30 mismatch samples at tt (project row) | reported | -1.98 mV to +1.32 mV at 3 sigma | schematic | reported |
+| buffer input offset, 30 mismatch samples at tt (project row) | reported | -1.42 mV to +1.10 mV at 3 sigma | schematic | reported |
 | bias current after a ramp and after PD | at least 1 uA | 3.98 uA at worst (ss_cold, -10 C) | schematic | met |
 | bias start-up, overshoot, power-down current (project rows) | 1 us, 5%, 25 nA | 0.126 us, 0.063%, 0.062 nA at worst | schematic | met |
-| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | -0.034% to +0.056% at 3 sigma | extracted | met |
-| systematic ratio error of the drawn core, mismatch off (signoff/core.toml) | within 0.05% | +0.013% to +0.014% over the corners | extracted | met |
-| non-overlap at the switch gates | 1.5 to 4 ns | 1.91 to 3.54 ns | schematic | met |
+| C1/C2 ratio error, 30 mismatch samples at tt | within 0.3% at 3 sigma | -0.023% to +0.052% at 3 sigma | extracted | met |
+| systematic ratio error of the drawn core, mismatch off (signoff/core.toml) | within 0.05% | +0.010% to +0.011% over the corners | extracted | met |
+| non-overlap at the switch gates | 1.5 to 4 ns | 2.01 to 3.66 ns | schematic | met |
 | hold gate drive across the clock edges inside the hold | at least 90% of AVDD | 100% at every corner | schematic | met |
 | RTL testbench failures against the model's vectors, unknown outputs after reset | 0, 0 | 0, 0 | RTL | met |
 | logic routing violations, setup and hold slack at slow and fast with a 5% derate | 0, not negative | 0, 0 ns, 0.094 ns | routed | met |
-| logic power at 12.288 MHz, logic leakage at typical, routed cells (project rows) | 80 uW, reported, 800 | 79.4 uW, 218 nA, 1198 cells | routed | cells over, pending |
+| logic power at 12.288 MHz, logic leakage at typical, routed cells (project rows) | 80 uW, reported, 800 | 79.4 uW, 218 nW printed as nA (design review X8), 1198 cells | routed | cells over, pending |
 
 The setup slack reads exactly 0 ns because the enable latches of the logic's clock gates borrow time; the
 clock-gating checks behind them have at least 33 ns. The logic's leakage is more than the analog blocks'
