@@ -291,8 +291,9 @@ power-down run. The cases X1 to X9 came from that reading.
        slope with its p+ junctions.
      - nodes bench, rows node_cv_n1 and node_cv_n2 and their mended copies (at most 5 fF/V at every corner
        and both temperature ends), sndr and shaping_harmonics.
-       In make check of commit adf6dcb the mended copy gave -3.21 to +3.17 fF/V, and the model 79.26 to
-       79.63 dB at 70 C and 22.4 to 23.9 dB of suppression at the points that finished (see Datasheet).
+       In make check of commit adf6dcb the mended copy gave -3.21 to +3.17 fF/V. The model gave 79.26 to
+       80.86 dB and 22.4 to 34.8 dB of suppression over the six points, four of them rerun on commit
+       f4b4f07 (see Datasheet).
    * - X2
      - 45 extracted fingers carried as=0, and the kit's hv MOS wrapper computes default junctions for
        them, so about 7 of the 41 fF/V were counted twice. A cancellation sized on that netlist alone
