@@ -45,6 +45,11 @@ GATE_HIGH = 0.9
 # bounds of a working circuit
 STEP_BOUND = 0.02
 CAPACITANCE_RANGE = (1e-12, 100e-12)
+
+# C1, C2 and CH are eight 2 pF units each, and a node outside half to twice that is not this core, so
+# the run stops before the step deck's quarter hour
+DRAWN_NODE = 16e-12
+NODE_SPAN = (0.5, 2.0)
 BUFFER_ERROR_BOUND = 0.02
 NOISE_RANGE = (0.1e-6, 100e-6)
 SUPPLY_TOLERANCE = 0.01
@@ -557,6 +562,14 @@ def core_view(netlist):
     return "extracted", coupling, couplings, None
 
 
+def check_drawn(curves):
+    for node, curve in curves.items():
+        farad = value_at_level(curve, 0.5)
+        if not NODE_SPAN[0] * DRAWN_NODE <= farad <= NODE_SPAN[1] * DRAWN_NODE:
+            raise MeasurementError(f"{node} is {farad * 1e12:.2f} pF at 0.5 V, not the drawn "
+                                   f"{DRAWN_NODE * 1e12:.0f} pF")
+
+
 def check_hold_coupling(measured, extracted):
     """The nodes deck must see at least the extracted coupling from each node to CH."""
     for node in FOLLOWED_NETS:
@@ -614,6 +627,7 @@ def main():
     print(f"zero_area_fingers = {zero}")
     print(f"lumped_junctions = {lumped}")
     extracted_curves, hold_coupling = parse_capacitance(simulate("nodes", folder, header, netlist))
+    check_drawn(extracted_curves)
     curves = {**extracted_curves, **node_curves(folder, "nodes_mended", header, str(mended_netlist))}
     check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")

@@ -432,3 +432,14 @@ def test_glitch_areas_leave_out_the_coupled_move(tmp_path, waves, parameters):
         assert area == pytest.approx(plain_area, abs=1e-15)
     left = transient_parameters(path, VDD, CURVES, QUIET)["glitch_area_step"]
     assert max(abs(area - plain) for (_, area), (_, plain) in zip(left, parameters["glitch_area_step"])) > 1e-13
+
+
+def test_a_node_far_from_its_drawn_capacitance_stops_the_run():
+    from measure.model_params import check_drawn
+
+    good = {"n1": [(0.3, 16.9e-12), (0.5, 16.9e-12)], "ch": [(0.3, 17.1e-12), (0.5, 17.1e-12)]}
+    check_drawn(good)
+    with pytest.raises(MeasurementError):
+        check_drawn({**good, "ch": [(0.3, 2.3e-12), (0.5, 2.3e-12)]})
+    with pytest.raises(MeasurementError):
+        check_drawn({**good, "n1": [(0.3, 40e-12), (0.5, 40e-12)]})
