@@ -34,7 +34,8 @@ schematic, with junction areas and estimated wire loads. The model figures come 
 parameters are measured by its own block decks at the same corner and temperature, with the nodes' C(V) read
 on a copy of the extracted netlist whose lumped and zero-area junctions are mended. The logic's figures come
 from its routed layout. The figures come from one `.ci/run` (`make check`) on a clean clone of commit adf6dcb
-with an empty HOME, which took @@CITIME@@. Four of the model's six points ran out of the model bench's
+with an empty HOME. Its signoff/hulda.toml rows took 60 minutes on eight cores, and the run was still in its
+planted faults 80 minutes after its start when these figures were taken; signoff/core.toml ended SIGNOFF PASS. Four of the model's six points ran out of the model bench's
 15 minutes in that run and were taken from `signoff sim signoff/hulda.toml model` on commit f4b4f07, the same
 circuit and model with 45 minutes.
 
@@ -116,9 +117,10 @@ yet, which `make check` prints.
 The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with ORFS in $FLOW_HOME, Magic, Netgen, KLayout's Python
 module ($PYTHON_EXE, or the klayout package from PyPI), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy,
 scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
-A whole `make check` takes about 45 minutes on eight cores and about 212 CPU minutes, over the 40-minute aim.
-The longest runs are the convert bench (about 24 minutes a corner, with the model's block decks), the wake
-bench (about 15 minutes a corner) and the model bench (about 5 minutes at each of its six points).
+A whole `make check` takes more than 80 minutes on eight cores on the redrawn core, far over the 30-minute
+aim. The longest runs are the convert bench (36 to 39 CPU minutes a corner, with the model's block decks
+beside it), the wake bench (about 18 minutes a corner alone, 31 under the load of the whole run) and the
+model bench (about 15 minutes at each of its six points).
 
 ## Layout of the tree
 
