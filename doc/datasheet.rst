@@ -422,15 +422,18 @@ extracted, to print the agreement of held values and of frame averages.
 .. image:: spectrum_tt.png
 
 Output spectrum of the model at tt and 70 C with the test sine, with the selector running and with C1
-charged in every cycle, from the model bench of the make check run above.
+charged in every cycle. This picture is stale: it comes from make check of commit 6c16a3a, the first core,
+and has not been redrawn for the core described here.
 
 .. image:: sndr_corners.png
 
-Model SNDR at each corner and temperature end, same run.
+Model SNDR at each corner and temperature end, from the same stale run of commit 6c16a3a. The figures of
+the present core are in the table above.
 
 .. image:: ratio_samples.png
 
-C1/C2 ratio error of the 30 mismatch samples at tt, extracted core, same run.
+C1/C2 ratio error of the 30 mismatch samples at tt, extracted core, from the same stale run of commit
+6c16a3a. On the present core the samples give -0.023% to +0.052% at 3 sigma.
 
 Logic
 -----
@@ -446,15 +449,15 @@ Waveforms
 
 .. image:: convert_tt.png
 
-VOUT of the convert bench at tt over its nine words, from the make check run above (extracted core, other
-blocks schematic). The first microseconds are the power-up and the preset.
+VOUT of the convert bench at tt over its nine words, from make check of commit adf6dcb (extracted core,
+other blocks schematic). The first microseconds are the power-up and the preset.
 
 .. image:: buffer_loop.png
 
-Loop gain and phase of the buffer at tt and 70 C with its input at 0.5 V, from the buffer_ac bench of the
-make check run above (schematic buffer, extracted core as its load).
+Loop gain and phase of the buffer at tt and 70 C with its input at 0.5 V, from the buffer_ac bench of
+make check of commit adf6dcb (schematic buffer, extracted core as its load).
 
 .. image:: wake_tt.png
 
-VOUT of the wake bench at tt, from the make check run above (extracted core, other blocks schematic): code
+VOUT of the wake bench at tt, from make check of commit adf6dcb (extracted core, other blocks schematic): code
 4095, 2 us of power-down with the output released, then the wait, the preset and mid-scale conversions.
