@@ -699,6 +699,6 @@ the model. The share switch without its
 dummies left a -4.75 mV opening step at every share, and the model stopped with "the sine is not the largest
 tone in band" at tt and ss_cold at 70 C. Neither was kept. The parameter run now refuses a node outside half
 to twice its drawn 16 pF right after the nodes deck, so the CH fault stops within a minute at each point
-instead of after the step deck (3.1 pF on CH at tt and 70 C). In make check of commit adf6dcb the fault's six
-model runs took about as long as the model bench itself. A fault that moves a model figure on this core is
+instead of after the step deck (3.1 pF on CH at tt and 70 C). In make check of commit adf6dcb the fault's
+model runs were still running 14 minutes after they started. A fault that moves a model figure on this core is
 still to be found, and it stands in signoff/pending.
