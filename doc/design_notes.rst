@@ -700,5 +700,12 @@ dummies left a -4.75 mV opening step at every share, and the model stopped with 
 tone in band" at tt and ss_cold at 70 C. Neither was kept. The parameter run now refuses a node outside half
 to twice its drawn 16 pF right after the nodes deck, so the CH fault stops within a minute at each point
 instead of after the step deck (3.1 pF on CH at tt and 70 C). In make check of commit adf6dcb the fault's
-model runs were still running 14 minutes after they started. A fault that moves a model figure on this core is
-still to be found, and it stands in signoff/pending.
+model runs were still running 14 minutes after they started.
+
+That refusal did not count as a catch: the CI run of commit 0dd7f66 failed its faults check with "no item of
+spec:ktc_noise went from pass to fail", because a run that prints no value is an error, not a failed row. The
+kT/C estimate needs only the three capacitances and the selector's roles, which the nodes deck and the logic
+give without the step deck. A refused core now gets a parameter file with its capacitances and the reason, and
+the model prints ktc_noise_uv and ntf_peak_gain from it and nothing else, so the SNDR rows stand unmeasured.
+On a copy with the fault applied, `signoff sim signoff/hulda.toml model --corner tt` read CH at 3.11 pF and
+ktc_noise at 8.47 uV (-10 C) and 9.67 uV (70 C) against 7 uV, 42 s of wall time for both points.

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 from time import monotonic
 
@@ -610,6 +611,22 @@ def figures(parameters):
     }
 
 
+def refuse(folder, view, env, curves, reason):
+    """A parameter file with the capacitances alone, for a core whose steps the model would not read.
+
+    The step deck takes a quarter of an hour and its tables assume the drawn nodes, so it is not run;
+    the model then gives only the figures that the capacitances set.
+    """
+    capacitance = {f"{node}_f": value_at_level(curves[name], 0.5) for node, name in
+                   (("c1", "n1"), ("c2", "n2"), ("ch", "ch"))}
+    parameters = {"view": view, "corner": env["SIGNOFF_CORNER"], "temp_c": number(env["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+                  **capacitance, "refused": f"{reason}; the step deck was not run"}
+    (folder / "model_params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    for name, farad in capacitance.items():
+        print(f"{name[:-2]}_pf = {farad * 1e12:.6g}")
+    print(f"model_params: {parameters['refused']}", file=sys.stderr)
+
+
 def main():
     env = environment()
     folder = run_dir()
@@ -627,7 +644,11 @@ def main():
     print(f"zero_area_fingers = {zero}")
     print(f"lumped_junctions = {lumped}")
     extracted_curves, hold_coupling = parse_capacitance(simulate("nodes", folder, header, netlist))
-    check_drawn(extracted_curves)
+    try:
+        check_drawn(extracted_curves)
+    except MeasurementError as error:
+        refuse(folder, view, env, extracted_curves, str(error))
+        return
     curves = {**extracted_curves, **node_curves(folder, "nodes_mended", header, str(mended_netlist))}
     check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")

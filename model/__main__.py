@@ -3,8 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from model.figures import figures
-from model.parameters import ParameterError, described, read
+from model.figures import capacitance_figures, figures
+from model.parameters import ParameterError, described, read_any
 from model.spectrum import SpectrumError
 
 
@@ -21,12 +21,17 @@ def main():
     start = time.process_time()
     try:
         path = parameter_path()
-        params = read(path)
+        params = read_any(path)
         print(f"model of hulda-dac, parameters from {path} ({params['view']} block decks, "
               f"{params['corner']}, {params['temp_c']:g} C)")
         for line in described(params):
             print(f"parameter {line}")
-        rows = figures(params)
+        if "refused" in params:
+            # the SNDR rows then stand unmeasured, which fails them
+            print(f"model: {params['refused']}, so only kT/C noise and the NTF peak are given", file=sys.stderr)
+            rows = capacitance_figures(params)
+        else:
+            rows = figures(params)
     except (ParameterError, SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

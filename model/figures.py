@@ -45,6 +45,16 @@ def noise_estimates(roles, params):
     return ktc, params["buffer_noise_uv"] * 1e-6
 
 
+def capacitance_figures(params):
+    """The figures that the capacitances and the selector set alone, for a core whose steps were not read."""
+    roles = role_table(sine_words(SINE_AMPLITUDE * MIDSCALE))
+    ktc = ktc_noise_rms(roles, params["c1_f"], params["c2_f"], params["ch_f"], params["temp_c"])
+    return [
+        ("ktc_noise_uv", ktc * 1e6, "estimate: sampled kT/C with the hold memory, on the test sine's roles"),
+        ("ntf_peak_gain", ntf_peak_gain(), "from the loop filter as the logic rounds it"),
+    ]
+
+
 def figures(params):
     """Figures as (name, value, note) in print order."""
     ratio = params["ratio_systematic"] + RATIO_MISMATCH

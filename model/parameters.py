@@ -72,6 +72,8 @@ def checked(raw):
     """The parameters with their tables as arrays; ParameterError names the first bad key."""
     if not isinstance(raw, dict):
         raise ParameterError("the parameter file does not hold one object")
+    if "refused" in raw:
+        raise ParameterError(f"the block decks refused the core: {raw['refused']}")
     params = {}
     if raw.get("view") not in ("extracted", "schematic"):
         raise ParameterError("view is missing or neither extracted nor schematic")
@@ -159,8 +161,22 @@ def grouped(raw, key, names, points, value_bound, span=CURVE_SPAN):
     return curves
 
 
-def read(path):
-    """Checked parameters from a JSON file."""
+def refusal(raw):
+    """The capacitances and the reason of a parameter file whose core the block decks refused."""
+    if not isinstance(raw.get("refused"), str) or not raw["refused"]:
+        raise ParameterError("refused names no reason")
+    if raw.get("view") not in ("extracted", "schematic"):
+        raise ParameterError("view is missing or neither extracted nor schematic")
+    if not isinstance(raw.get("corner"), str) or not raw["corner"]:
+        raise ParameterError("corner is missing")
+    params = {"view": raw["view"], "corner": raw["corner"], "temp_c": number(raw, "temp_c", -55, 150)}
+    for key in ("c1_f", "c2_f", "ch_f"):
+        params[key] = number(raw, key, *CAPACITANCE_RANGE)
+    params["refused"] = raw["refused"]
+    return params
+
+
+def loaded(path):
     path = Path(path)
     try:
         raw = json.loads(path.read_text())
@@ -168,7 +184,20 @@ def read(path):
         raise ParameterError(f"{path} is missing") from None
     except (OSError, ValueError) as error:
         raise ParameterError(f"{path} is not readable JSON: {error}") from None
-    return checked(raw)
+    if not isinstance(raw, dict):
+        raise ParameterError("the parameter file does not hold one object")
+    return raw
+
+
+def read(path):
+    """Checked parameters from a JSON file."""
+    return checked(loaded(path))
+
+
+def read_any(path):
+    """Checked parameters, or the capacitances and reason of a refused core."""
+    raw = loaded(path)
+    return refusal(raw) if "refused" in raw else checked(raw)
 
 
 def described(params):

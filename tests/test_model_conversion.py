@@ -441,3 +441,38 @@ def test_command_fails_on_a_missing_parameter(tmp_path):
     result = run_model(tmp_path)
     assert result.returncode != 0
     assert "residue" in result.stderr
+
+
+def refused_file(ch_f):
+    return {"view": "extracted", "corner": "tt", "temp_c": 70.0, "c1_f": 16.3e-12, "c2_f": 16.3e-12,
+            "ch_f": ch_f, "refused": "ch is 3.11 pF at 0.5 V, not the drawn 16 pF; the step deck was not run"}
+
+
+def test_refused_core_gives_ktc_noise_and_ntf_alone(tmp_path):
+    (tmp_path / "model_params.json").write_text(json.dumps(refused_file(3.11e-12)))
+    result = run_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"ktc_noise_uv", "ntf_peak_gain"}
+    assert "drawn 16 pF" in result.stderr
+    # a hold of one unit keeps less memory but samples 16/3 times more kT/C
+    assert 8 < float(figures["ktc_noise_uv"]) < 11
+
+
+def test_refused_core_with_the_drawn_hold_gives_the_drawn_ktc_noise(tmp_path):
+    (tmp_path / "model_params.json").write_text(json.dumps(refused_file(16.5e-12)))
+    figures = dict(line.split(" = ") for line in run_model(tmp_path).stdout.splitlines() if " = " in line)
+    assert 4.5 < float(figures["ktc_noise_uv"]) < 6
+
+
+def test_refused_file_is_not_a_parameter_file():
+    with pytest.raises(ParameterError, match="refused"):
+        checked(refused_file(3.11e-12))
+
+
+@pytest.mark.parametrize("key", ["refused", "ch_f", "temp_c"])
+def test_refused_file_without_its_reason_or_capacitance_fails(tmp_path, key):
+    raw = refused_file(3.11e-12)
+    raw[key] = "" if key == "refused" else None
+    (tmp_path / "model_params.json").write_text(json.dumps(raw))
+    assert run_model(tmp_path).returncode != 0
