@@ -670,9 +670,32 @@ CH's own spike at the opening edge that the model does not have, and read 7.29 i
 
 What is left is the settling area. On the same run the interpolated areas lay 0.2 to 0.6 ns above the
 transistors' at the judged words' steps, which is 40 to 100 uV of frame average on a 0.2 V step, and a
-quadratic fit of the five holds was no closer (up to 1.3 ns below). The frame-average spread row stands in
-signoff/pending with its figure. A deck of the buffer alone over a grid of starting levels and steps would
-read the area more closely than more holds in the step deck.
+quadratic fit of the five holds was no closer (up to 1.3 ns below). In make check of commit adf6dcb that left
+a spread of 95.1, 105.1 and 75.2 uV against 20 (tt, ss_cold, ff_hot).
+
+The convert run folders of that make check held the transistors' VOUT, and the model was rerun on them
+outside signoff. Split at the hold opening, most of the difference lay inside the hold, where the
+transistors' VOUT was still 130 to 220 uV short of its level 10 ns before the opening after a 0.2 V fall: a
+slow tail that the step deck's areas, read up to the opening against VOUT's own value there, did not count.
+The buffer alone, driven by ideal steps at the model's hold and CH values of the same words, gave frame
+averages within -18 to +23 uV of the transistors' at tt, so the buffer and its load set the area and the core
+need not be in the deck. A grid of 17 levels chained through all 242 level pairs at most 0.28 V apart showed
+the area per volt of step rising from 16.5 ns at 0.025 V to 32 ns at 0.275 V, and by up to 0.3 ns with the
+starting level. Every ninth level of 0.05 V (66 pairs) with a cubic spline in the step at each level and a
+straight line between levels read the fine grid within 1.0 uV rms of frame average (7.7 uV at most), where a
+polynomial in step and level of 18 terms left 2.2 uV rms and 8.5 uV at most. A 1 ns time step read the
+frames within 1.7 uV rms of a 0.5 ns step in half the time (49 s against 94 s).
+
+The deck benches/model/buffer_steps.sp is that grid, and the model takes each word's frame area from it for the
+step into the hold and the step as the hold opens; the step deck's inside-hold areas and glitch line are
+gone. On the adf6dcb folders that gave a spread of 16.6, 9.9 and 23.8 uV. What remained went with the step's
+direction: at ff_hot the model lay 29 to 42 uV high after each fall and about 20 uV low after each rise. The
+hold switch starts to conduct as its gate passes the lower side's level plus a threshold, so CH makes its
+step 0.30 to 0.61 ns after the hold edge (five holds of the step deck, all three corners), earlier towards
+low levels, where the buffer deck's input ramp steps at 0.5 ns. The step deck now times each hold's step on
+CH and the model fits that time as a plane in the levels before and after it (residual at most 0.06 ns),
+moving each frame's average by the difference. Rerun outside signoff on the same folders, the spread was
+10.3, 12.8 and 12.8 uV.
 
 Share switch counted twice in the hold
 --------------------------------------

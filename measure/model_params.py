@@ -11,8 +11,9 @@ from time import monotonic
 
 import numpy as np
 
+from measure.buffer_steps import FRAME_STEP_TIME, deck_words, frame_areas, pairs
 from measure.coupling import cell_capacitors, hold_couplings, node_figures
-from measure.measure import (VREFN, VREFP, MeasurementError, falling_edges, glitch_area, read_wrdata,
+from measure.measure import (VREFN, VREFP, MeasurementError, falling_edges, read_wrdata,
                              rising_edges, run_dir, run_post, value_at)
 from model.conversion import step_fits
 from model.parameters import (CURVE_SPAN, FOLLOWED_NETS, GATE_NETS, HOLD_SPAN, SPAN_TOLERANCE, STEP_LEVELS,
@@ -57,6 +58,9 @@ SUPPLY_TOLERANCE = 0.01
 
 # a hold step smaller than this leaves too little to read the settling from
 LEAST_SETTLE_STEP = 0.02
+# CH's hold step is timed over this window before and after the hold edge, and within this of it
+TIMING_WINDOW = (20e-9, 100e-9)
+TIMING_BOUND = 5e-9
 
 # the charge residue is fitted where the distance is between these shares of the step
 RESIDUE_FIT = (2e-4, 1e-2)
@@ -84,9 +88,15 @@ def assemble(deck_text, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, words=None):
+    """Run a block deck, with each of `words` in its text replaced, and return its log."""
     deck = folder / f"{name}.sp"
-    deck.write_text(assemble((DECKS / f"{name}.sp").read_text(), header, netlist))
+    text = (DECKS / f"{name}.sp").read_text()
+    for word, value in (words or {}).items():
+        if word not in text:
+            raise MeasurementError(f"{name}.sp has no {word}")
+        text = text.replace(word, value)
+    deck.write_text(assemble(text, header, netlist))
     start = monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -433,55 +443,32 @@ def buffer_settle(waves, events):
     return [[float(t), float(f)] for t, f in zip(offsets, fraction)]
 
 
-def hold_settle_areas(waves, events):
-    """Area of VOUT's settling inside each hold over the step that it makes, against that step.
+def hold_timing(waves, events):
+    """When CH makes each hold's step, against the hold edge: [[CH before, CH after, time], ...].
 
-    A large step slews, so its settling takes longer than a small one's, and the model takes the
-    area at each step from this table rather than from the largest step's settling.
+    The time is that of a sharp step with the same area, read from 20 ns before the edge to 100 ns
+    after it. The hold switch starts to conduct as its gate passes the lower side's level, so the time
+    moves with both levels, by 0.3 ns over the span at ff_hot.
     """
     points = []
     for event in events:
-        end = event["release"] - 1e-9
-        start, joined = waves.at("vout", event["edge"]), waves.at("vout", end)
-        if abs(joined - start) < LEAST_SETTLE_STEP:
+        edge = event["edge"]
+        start, end = edge - TIMING_WINDOW[0], edge + TIMING_WINDOW[1]
+        if not event["clean"] or end > event["release"]:
             continue
-        inside = (waves.time > event["edge"]) & (waves.time < end)
-        window_time = np.concatenate([[event["edge"]], waves.time[inside], [end]])
-        window_vout = np.concatenate([[start], waves.wave["vout"][inside], [joined]])
-        points.append((joined - start, np.trapezoid(window_vout - joined, window_time) / (start - joined)))
-    points = merged(points, spacing=1e-3)
-    if not points or points[0][0] > 0 or points[-1][0] < 0:
-        raise MeasurementError(f"hold settling read at steps {[round(step, 3) for step, _ in points]}, "
-                               "one up and one down needed")
-    return points
-
-
-def coupled_path(waves, couplings, ch_farad):
-    """CH's move through its couplings to the nodes and the switch gates, the part that the model adds itself."""
-    path = np.zeros_like(waves.time)
-    for net, farad in couplings.items():
-        if net == "shb":
-            path = path + farad * (waves.avdd - waves.wave["sh"]) / ch_farad
-        elif net in FOLLOWED_NETS or net in GATE_NETS:
-            path = path + farad * waves.wave[net] / ch_farad
-    return path
-
-
-def glitch_steps(waves, events, path):
-    """Glitch area of each hold that has a hold after it, against the step that VOUT makes.
-
-    The area holds the opening's own transient and the tail of the buffer's settling, which grows
-    with the step, so the model takes it as a straight line in the step.
-    """
-    points = []
-    for event, following in zip(events, events[1:]):
-        edge, next_edge = event["edge"], following["edge"]
-        step = waves.at("vout", edge) - waves.at("vout", next_edge - 2e-9)
-        area = glitch_area(waves.time, waves.wave["vout"], waves.wave["hd"], waves.avdd / 2, edge, next_edge, path)
-        points.append((step, area))
-    points = merged(points, spacing=1e-3)
-    if len(points) < 2:
-        raise MeasurementError(f"glitch areas at {len(points)} hold steps, 2 needed")
+        before, after = waves.at("ch", start), waves.at("ch", end)
+        if abs(after - before) < LEAST_SETTLE_STEP:
+            continue
+        inside = (waves.time > start) & (waves.time < end)
+        window_time = np.concatenate([[start], waves.time[inside], [end]])
+        window_ch = np.concatenate([[before], waves.wave["ch"][inside], [after]])
+        time = start + np.trapezoid(window_ch - after, window_time) / (before - after) - edge
+        if not -TIMING_BOUND <= time <= TIMING_BOUND:
+            raise MeasurementError(f"ch makes the hold step from {before:.3f} V {time * 1e9:+.2f} ns from the hold "
+                                   "edge, not a switch turning on at it")
+        points.append([float(before), float(after), float(time)])
+    if len(points) < 3:
+        raise MeasurementError(f"hold timing read at {len(points)} holds, 3 needed")
     return points
 
 
@@ -520,14 +507,13 @@ def residue(waves):
     return worst
 
 
-def transient_parameters(path, vdd, curves, couplings):
+def transient_parameters(path, vdd, curves):
     time, values = read_wrdata(path, len(WAVES))
     waves = Waves(time, values, vdd)
     shares = share_events(waves, curves)
     ratio, share_error = ratio_and_share_error(waves, shares)
     hold_events = holds(waves, curves)
     settle = buffer_settle(waves, hold_events)
-    moved = coupled_path(waves, couplings, value_at_level(curves["ch"], 0.5))
     return {
         "avdd_v": waves.avdd,
         "ratio_systematic": ratio,
@@ -540,9 +526,8 @@ def transient_parameters(path, vdd, curves, couplings):
         "share_close_shift": closing_shifts(shares, "shared"),
         "hold_close_shift": closing_shifts(hold_events, "held"),
         "hold_close_step": hold_close_steps(hold_events),
-        "glitch_area_step": glitch_steps(waves, hold_events, moved),
         "buffer_settle": settle,
-        "hold_settle_step": hold_settle_areas(waves, hold_events),
+        "hold_timing": hold_timing(waves, hold_events),
     }
 
 
@@ -606,9 +591,13 @@ def figures(parameters):
         "residue": parameters["residue"],
         "reset_step_uv": np.mean(list(parameters["reset_step"].values())) * 1e6,
         "hold_step_uv": value_at_level(parameters["hold_step"]["ch"], 0.5) * 1e6,
-        "glitch_area_nvs": max(parameters["glitch_area_step"], key=lambda point: abs(point[0]))[1] * 1e9,
         "buffer_noise_uv": parameters["buffer_noise_uv"],
     }
+
+
+def read_buffer_steps(folder):
+    time, (vout, vin) = read_wrdata(folder / "buffer_steps_wave.txt", 2)
+    return time, vout, vin
 
 
 def refuse(folder, view, env, curves, reason):
@@ -653,9 +642,11 @@ def main():
     check_hold_coupling(hold_coupling, couplings)
     transfer = buffer_transfer(folder / "transfer.txt")
     noise = parse_noise(simulate("noise", folder, header, netlist))
+    walk = pairs()
+    simulate("buffer_steps", folder, header, netlist, deck_words(walk))
+    frame_settle = frame_areas(*read_buffer_steps(folder), walk)
     simulate("steps", folder, header, netlist)
-    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), extracted_curves,
-                                     couplings)
+    transient = transient_parameters(folder / "steps_wave.txt", float(env["SIGNOFF_VDD"]), extracted_curves)
 
     parameters = {
         "view": view,
@@ -678,6 +669,8 @@ def main():
         "hold_coupling_f": couplings,
         "buffer_transfer": transfer,
         "buffer_noise_uv": noise * 1e6,
+        "frame_settle": frame_settle,
+        "frame_settle_time": FRAME_STEP_TIME,
         "timing": {"clock_hz": CLOCK_HZ, "clocks_per_word": CLOCKS_PER_WORD},
         **transient,
     }

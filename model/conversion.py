@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 from numpy.polynomial import Polynomial
+from scipy.interpolate import CubicSpline
 
 from model.parameters import NODES, STEP_DEGREE, STEP_LEVELS, ParameterError, checked, read
 from model.selector import BITS, role_table
@@ -293,6 +294,29 @@ def frame_moves(nets, core, hold, ch):
     return move[:, -1], move.mean(axis=1)
 
 
+class FrameSettle:
+    """The buffer's settling area over a frame, from the level its input starts at and the step it makes.
+
+    At each level of the buffer deck the area per volt of step is a cubic spline in the step, since a large
+    step slews; between levels it is taken straight.
+    """
+
+    def __init__(self, table):
+        self.levels = np.unique(table[:, 0])
+        self.splines = [CubicSpline(table[table[:, 0] == level, 1],
+                                    table[table[:, 0] == level, 2] / table[table[:, 0] == level, 1])
+                        for level in self.levels]
+
+    def __call__(self, start, step):
+        start, step = np.broadcast_arrays(np.asarray(start, dtype=float), np.asarray(step, dtype=float))
+        index = np.clip(np.searchsorted(self.levels, start) - 1, 0, len(self.levels) - 2)
+        weight = np.clip((start - self.levels[index]) / (self.levels[index + 1] - self.levels[index]), 0.0, 1.0)
+        per_volt = np.stack([spline(step) for spline in self.splines])
+        lower = np.take_along_axis(per_volt, index[None], 0)[0]
+        upper = np.take_along_axis(per_volt, index[None] + 1, 0)[0]
+        return ((1 - weight) * lower + weight * upper) * step
+
+
 def buffer_output(hold, ch, previous, move_end, move_mean, params):
     """VOUT read just before the next hold edge, and VOUT's mean over the word.
 
@@ -315,13 +339,21 @@ def buffer_output(hold, ch, previous, move_end, move_mean, params):
     left = remaining(read) * (old - joined) + remaining(read - opening) * (joined - final)
     held = through(ch + move_end) + left
 
-    # the settling up to the hold opening and the glitch area after it, each at this step
-    settle_area = np.interp(joined - old, *params["hold_settle_step"].T)
-    glitch = Polynomial.fit(*params["glitch_area_step"].T, 1).convert()
-    plateau = through(ch + move_mean) + left
-    average = (joined * opening + settle_area * (old - joined) + plateau * (period - opening)
-               + glitch(old - held)) / period
+    # The input steps to the hold at the edge and on to CH as the hold opens, and each step's settling
+    # area over the frame comes from the buffer deck. CH makes the hold's step a little later than the
+    # deck's input does, by a time that follows both levels.
+    area = FrameSettle(params["frame_settle"])
+    late = hold_time(params["hold_timing"])(previous, hold) - params["frame_settle_time"]
+    average = (joined * opening + through(ch + move_mean) * (period - opening)
+               + area(previous, hold - previous) + area(hold, ch - hold) - late * (joined - old)) / period
     return held, average
+
+
+def hold_time(timing):
+    """CH's step time after the hold edge as a plane in the levels before and after it, by least squares."""
+    matrix = np.column_stack([np.ones(len(timing)), timing[:, 0], timing[:, 1]])
+    (constant, before, after), *_ = np.linalg.lstsq(matrix, timing[:, 2], rcond=None)
+    return lambda start, end: constant + before * np.asarray(start) + after * np.asarray(end)
 
 
 def convert(words, roles, core, params, start_v):

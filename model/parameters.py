@@ -113,14 +113,13 @@ def checked(raw):
     params["hold_coupling_f"] = couplings(raw, "hold_coupling_f")
     params["avdd_v"] = number(raw, "avdd_v", 1.0, 5.0)
 
-    params["glitch_area_step"] = table(raw, "glitch_area_step", 2, 1e-7, span=None)
     params["buffer_transfer"] = table(raw, "buffer_transfer", 21, 1.0)
     params["buffer_settle"] = table(raw, "buffer_settle", 2, 2.0, span=None)
     if params["buffer_settle"][0, 0] < 0:
         raise ParameterError("buffer_settle starts before the hold edge")
-    params["hold_settle_step"] = table(raw, "hold_settle_step", 2, 1e-6, span=None)
-    if params["hold_settle_step"][0, 0] > 0 or params["hold_settle_step"][-1, 0] < 0:
-        raise ParameterError("hold_settle_step does not hold a step each way")
+    params["frame_settle"] = settle_table(raw, "frame_settle")
+    params["frame_settle_time"] = number(raw, "frame_settle_time", 0.0, 5e-9)
+    params["hold_timing"] = timing_table(raw, "hold_timing")
     params["buffer_noise_uv"] = number(raw, "buffer_noise_uv", 0.0, 1000.0)
 
     timing = raw.get("timing")
@@ -131,6 +130,47 @@ def checked(raw):
         "clocks_per_word": number(timing, "clocks_per_word", 16, 16),
     }
     return params
+
+
+def settle_table(raw, key):
+    """[[start level, step, area], ...] with at least two steps at each level, rising, that settle.
+
+    Every level but the ends needs a step each way, and the levels must cover the references' span.
+    """
+    value = raw.get(key) if isinstance(raw, dict) else None
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{key} is not a table of number triples") from None
+    if array.ndim != 2 or array.shape[1] != 3 or not np.all(np.isfinite(array)):
+        raise ParameterError(f"{key} is missing or not a table of finite number triples")
+    levels = np.unique(array[:, 0])
+    if len(levels) < 3 or levels[0] > CURVE_SPAN[0] + SPAN_TOLERANCE or levels[-1] < CURVE_SPAN[1] - SPAN_TOLERANCE:
+        raise ParameterError(f"{key} starts at {len(levels)} levels, not over {CURVE_SPAN[0]} to {CURVE_SPAN[1]}")
+    for index, level in enumerate(levels):
+        steps = array[array[:, 0] == level, 1]
+        if len(steps) < 2 or np.any(np.diff(steps) <= 0) or np.any(steps == 0):
+            raise ParameterError(f"{key} at {level:g} V has fewer than two distinct steps, in order")
+        if 0 < index < len(levels) - 1 and not (steps[0] < 0 < steps[-1]):
+            raise ParameterError(f"{key} at {level:g} V has no step each way")
+    # a settling area lies on the far side of the step's end, and under the frame's length times the step
+    if np.any(array[:, 1] * array[:, 2] >= 0) or np.any(np.abs(array[:, 2]) > 2e-6 * np.abs(array[:, 1])):
+        raise ParameterError(f"{key} holds an area that is not a settling")
+    return array
+
+
+def timing_table(raw, key):
+    """[[CH before, CH after, time], ...] of at least three holds, each a step within 5 ns of the edge."""
+    value = raw.get(key) if isinstance(raw, dict) else None
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{key} is not a table of number triples") from None
+    if array.ndim != 2 or array.shape[1] != 3 or len(array) < 3 or not np.all(np.isfinite(array)):
+        raise ParameterError(f"{key} is missing or holds fewer than three finite triples")
+    if np.any(array[:, 0] == array[:, 1]) or np.any(np.abs(array[:, 2]) > 5e-9):
+        raise ParameterError(f"{key} holds a hold that makes no step, or one far from its edge")
+    return array
 
 
 def couplings(raw, key):
@@ -214,7 +254,7 @@ def described(params):
 
 def format_value(value):
     if isinstance(value, np.ndarray):
-        return " ".join(f"({x:.6g}, {y:.6g})" for x, y in value)
+        return " ".join("(" + ", ".join(f"{x:.6g}" for x in row) + ")" for row in value)
     if isinstance(value, float):
         return f"{value:.6g}"
     return str(value)

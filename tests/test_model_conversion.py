@@ -21,6 +21,13 @@ def example():
     return json.loads(EXAMPLE.read_text())
 
 
+def settle_table(area):
+    """The buffer deck's table with area(level, step) at its levels and steps."""
+    levels = np.round(np.arange(0.3, 0.701, 0.05), 2)
+    return [[float(a), float(round(b - a, 2)), float(area(a, round(b - a, 2)))]
+            for a in levels for b in levels if a != b and abs(b - a) <= 0.3 + 1e-9]
+
+
 def ideal():
     raw = example()
     for node, key in (("n1", "c1_f"), ("n2", "c2_f"), ("ch", "ch_f")):
@@ -35,8 +42,9 @@ def ideal():
     raw["buffer_transfer"] = [[v, v] for v, _ in raw["buffer_transfer"]]
     raw["buffer_settle"] = [[0.0, 1.0], [1e-7, 0.0], [2e-6, 0.0]]
     raw.update(residue=0.0, coupling_f=0.0, share_error=0.0, ratio_systematic=0.0)
-    raw["glitch_area_step"] = [[-0.1, 0.0], [0.1, 0.0]]
-    raw["hold_settle_step"] = [[-0.1, 5e-8], [0.1, 5e-8]]
+    raw["frame_settle"] = settle_table(lambda level, step: -50e-9 * step)
+    raw["frame_settle_time"] = 0.0
+    raw["hold_timing"] = [[0.3, 0.5, 0.0], [0.5, 0.7, 0.0], [0.7, 0.4, 0.0]]
     raw.update(c1_f=16e-12, c2_f=16e-12, ch_f=16e-12)
     return raw
 
@@ -223,30 +231,42 @@ def test_the_last_share_leaves_ch_moved_at_the_read(gate, sign):
     assert share.average[:-1] - plain.average[:-1] == pytest.approx(move * (12 / 26 * FLOAT + settle), rel=1e-6)
 
 
-def test_glitch_area_follows_the_step_of_vout():
+def per_volt(level, step):
+    """A settling area per volt that slews with the step and grows with the level it starts at."""
+    return 20e-9 + 40e-9 * step**2 + 10e-9 * (level - 0.5)
+
+
+def test_frame_settling_follows_the_level_and_the_step():
     raw = ideal()
-    raw["glitch_area_step"] = [[-0.2, 0.0], [0.2, -2e-11]]
-    words = [2048] * 10 + [4095]
-    glitch = outputs(words, raw, 0.5).average - outputs(words, ideal(), 0.5).average
-
-    # -1e-11 V s at no step, 5e-11 V s less for each volt that vout falls
-    step = 0.5 - (0.5 + (4095 * LSB - 0.2) * 2 / 3)
-    assert glitch[5] == pytest.approx(-1e-11 / PERIOD, rel=1e-4)
-    assert glitch[10] == pytest.approx((-1e-11 - 5e-11 * step) / PERIOD, rel=1e-3)
-
-
-def test_hold_settling_follows_the_step_of_vout():
-    raw = ideal()
-    raw["hold_settle_step"] = [[-0.2, 40e-9], [0.2, 20e-9]]
+    raw["frame_settle"] = settle_table(lambda level, step: -per_volt(level, step) * step)
     words = [2048] * 10 + [4095, 4095]
     settle = outputs(words, raw, 0.5).average - outputs(words, ideal(), 0.5).average
 
     # vout rises by two thirds of the word's step into the first hold, a third of it into the next
     rise = (4095 * LSB - 0.2) * 2 / 3
     assert settle[5] == pytest.approx(0.0, abs=1e-12)
-    for index, step in ((10, rise), (11, rise / 3)):
-        area = np.interp(step, [-0.2, 0.2], [40e-9, 20e-9])
-        assert settle[index] == pytest.approx((area - 50e-9) * -step / PERIOD, rel=1e-6)
+    for index, start, step in ((10, 0.5, rise), (11, 0.5 + rise, rise / 3)):
+        expected = (50e-9 - per_volt(start, step)) * step / PERIOD
+        assert settle[index] == pytest.approx(expected, rel=1e-3)
+
+
+def test_frame_settling_between_levels_is_straight():
+    from model.conversion import FrameSettle
+
+    table = np.array(settle_table(lambda level, step: -per_volt(level, step) * step))
+    area = FrameSettle(table)
+    for level, step in ((0.52, 0.13), (0.41, -0.07), (0.66, -0.29)):
+        assert area(level, step) == pytest.approx(-per_volt(level, step) * step, rel=1e-9)
+
+
+def test_late_hold_step_moves_the_average_by_its_delay():
+    raw = ideal()
+    raw["hold_timing"] = [[0.3, 0.5, 1e-9], [0.5, 0.7, 1e-9], [0.7, 0.4, 1e-9]]
+    raw["frame_settle_time"] = 0.4e-9
+    words = [2048] * 10 + [4095]
+    late = outputs(words, raw, 0.5).average - outputs(words, ideal(), 0.5).average
+    rise = (4095 * LSB - 0.2) * 2 / 3
+    assert late[10] == pytest.approx(-0.6e-9 * rise / PERIOD, rel=1e-6)
 
 
 def test_step_fit_known_answer():
@@ -319,10 +339,24 @@ def test_step_table_of_four_levels_fails(group, name):
         checked(raw)
 
 
-def test_hold_settling_of_one_direction_fails():
+def test_frame_settling_of_one_direction_fails():
     raw = example()
-    raw["hold_settle_step"] = [[0.07, 1.85e-08], [0.29, 3.34e-08]]
+    raw["frame_settle"] = [row for row in raw["frame_settle"] if row[0] != 0.5 or row[1] > 0]
     with pytest.raises(ParameterError, match="each way"):
+        checked(raw)
+
+
+def test_frame_settling_on_the_wrong_side_fails():
+    raw = example()
+    raw["frame_settle"][3][2] = -raw["frame_settle"][3][2]
+    with pytest.raises(ParameterError, match="not a settling"):
+        checked(raw)
+
+
+def test_hold_timing_far_from_the_edge_fails():
+    raw = example()
+    raw["hold_timing"][0][2] = 20e-9
+    with pytest.raises(ParameterError, match="far from its edge"):
         checked(raw)
 
 
@@ -346,7 +380,7 @@ def test_bad_hold_couplings_fail(couplings, message):
 @pytest.mark.parametrize("key", ["c1_f", "ch_f", "residue", "junction", "step", "share_step", "reset_step",
                                  "hold_step", "buffer_transfer", "buffer_settle", "buffer_noise_uv", "timing",
                                  "share_error", "coupling_f", "temp_c", "view", "hold_coupling_f", "avdd_v",
-                                 "glitch_area_step", "hold_settle_step"])
+                                 "frame_settle", "frame_settle_time", "hold_timing"])
 def test_missing_key_fails(key):
     raw = example()
     del raw[key]

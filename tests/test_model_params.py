@@ -136,7 +136,7 @@ def waves():
 @pytest.fixture(scope="module")
 def parameters(waves, tmp_path_factory):
     path = write_waves(tmp_path_factory.mktemp("steps") / "steps_wave.txt", *waves)
-    return transient_parameters(path, VDD, CURVES, QUIET)
+    return transient_parameters(path, VDD, CURVES)
 
 
 def interpolated(points, level):
@@ -212,11 +212,8 @@ def test_residue_known(parameters):
     assert parameters["residue"] == pytest.approx(expected, rel=0.02)
 
 
-def test_glitch_and_settling_known(parameters):
-    # every hold leaves the same opening step, and the buffer has settled long before the opening
-    for _, area in parameters["glitch_area_step"]:
-        assert area == pytest.approx(-HOLD_STEP["ch"] * BUFFER_TAU, rel=0.03)
-    assert len(parameters["glitch_area_step"]) == 4
+def test_settling_known(parameters):
+    # the buffer has settled long before the opening
     settle = np.array(parameters["buffer_settle"])
     assert settle[0, 1] == pytest.approx(1, abs=0.01)
     assert settle[-1, 1] == pytest.approx(0, abs=1e-9)
@@ -249,45 +246,45 @@ def changed(tmp_path, waves, **columns):
 def test_flat_node_fails(tmp_path, waves):
     path = changed(tmp_path, waves, n1=np.full_like(waves[0], 0.5))
     with pytest.raises(MeasurementError, match="no switching"):
-        transient_parameters(path, VDD, CURVES, QUIET)
+        transient_parameters(path, VDD, CURVES)
 
 
 def test_dead_hold_gate_fails(tmp_path, waves):
     path = changed(tmp_path, waves, hd=np.zeros_like(waves[0]))
     with pytest.raises(MeasurementError, match="gate hd"):
-        transient_parameters(path, VDD, CURVES, QUIET)
+        transient_parameters(path, VDD, CURVES)
 
 
 def test_wrong_supply_fails(tmp_path, waves):
     path = changed(tmp_path, waves, avdd=np.full_like(waves[0], 2.97))
     with pytest.raises(MeasurementError, match="avdd"):
-        transient_parameters(path, VDD, CURVES, QUIET)
+        transient_parameters(path, VDD, CURVES)
 
 
 def test_dead_buffer_fails(tmp_path, waves):
     path = changed(tmp_path, waves, vout=np.zeros_like(waves[0]))
     with pytest.raises(MeasurementError, match="not following"):
-        transient_parameters(path, VDD, CURVES, QUIET)
+        transient_parameters(path, VDD, CURVES)
 
 
 def test_wrong_reference_level_fails(tmp_path, waves):
     path = changed(tmp_path, waves, vrefp=np.full_like(waves[0], 0.65))
     with pytest.raises(MeasurementError, match="step"):
-        transient_parameters(path, VDD, CURVES, QUIET)
+        transient_parameters(path, VDD, CURVES)
 
 
 def test_missing_and_garbled_waves_fail(tmp_path, waves):
     with pytest.raises(MeasurementError, match="missing"):
-        transient_parameters(tmp_path / "absent.txt", VDD, CURVES, QUIET)
+        transient_parameters(tmp_path / "absent.txt", VDD, CURVES)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time n1\n0 0.3\n")
     with pytest.raises(MeasurementError):
-        transient_parameters(garbled, VDD, CURVES, QUIET)
+        transient_parameters(garbled, VDD, CURVES)
     values = dict(waves[1])
     values["n2"] = values["n2"].copy()
     values["n2"][100] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
-        transient_parameters(write_waves(tmp_path / "nan.txt", waves[0], values), VDD, CURVES, QUIET)
+        transient_parameters(write_waves(tmp_path / "nan.txt", waves[0], values), VDD, CURVES)
 
 
 # printed logs
@@ -413,25 +410,22 @@ def test_nodes_deck_must_see_the_extracted_coupling():
         check_hold_coupling(measured, {**QUIET, "n1": 1.0e-15, "n2": 0.6e-15})
 
 
-def test_hold_settling_known(parameters):
-    # vout follows ch through 15 ns, ch follows the nodes through 1 ns from 0.4 ns before the hold edge
-    steps = [step for step, _ in parameters["hold_settle_step"]]
-    assert min(steps) < -0.2 and max(steps) > 0.2
-    for _, area in parameters["hold_settle_step"]:
-        assert area == pytest.approx(BUFFER_TAU + 1e-9 - 0.4e-9, rel=0.01)
+def test_hold_timing_known(parameters):
+    # ch follows the nodes through 1 ns from the gate's 10% point, 0.4 ns before the hold edge
+    timing = parameters["hold_timing"]
+    assert len(timing) >= 3
+    assert min(after - before for before, after, _ in timing) < -0.1
+    assert max(after - before for before, after, _ in timing) > 0.1
+    for _, _, time in timing:
+        assert time == pytest.approx(1e-9 - 0.4e-9, abs=0.02e-9)
 
 
-def test_glitch_areas_leave_out_the_coupled_move(tmp_path, waves, parameters):
-    # a 1 fF coupling from n1 moves ch, and vout with it, by up to 25 uV as the nodes switch
+def test_hold_timing_of_a_dead_switch_fails(tmp_path, waves):
+    # ch that jumps 10 ns after the hold edge is no switch turning on at it
     time, values = waves
-    moved = values["vout"] + 1e-15 / CH * values["n1"]
-    path = write_waves(tmp_path / "steps_wave.txt", time, {**values, "vout": moved})
-    counted = transient_parameters(path, VDD, CURVES, {**QUIET, "n1": 1e-15})
-    for (step, area), (plain_step, plain_area) in zip(counted["glitch_area_step"], parameters["glitch_area_step"]):
-        assert step == pytest.approx(plain_step, abs=30e-6)
-        assert area == pytest.approx(plain_area, abs=1e-15)
-    left = transient_parameters(path, VDD, CURVES, QUIET)["glitch_area_step"]
-    assert max(abs(area - plain) for (_, area), (_, plain) in zip(left, parameters["glitch_area_step"])) > 1e-13
+    late = np.interp(time - 10e-9, time, values["ch"])
+    with pytest.raises(MeasurementError, match="not a switch"):
+        transient_parameters(write_waves(tmp_path / "late.txt", time, {**values, "ch": late}), VDD, CURVES)
 
 
 def test_a_node_far_from_its_drawn_capacitance_stops_the_run():
