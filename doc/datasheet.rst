@@ -260,9 +260,10 @@ of the model's six points ran out of the model bench's 15 minutes in that run, a
      - met
    * - model against transistors, frame averages of VOUT (project rows)
      - 150 uV rms, 20 uV spread
-     - 95.1 / 107.2 / 75.3 uV rms, spread 95.1 / 105.1 / 75.2 uV (tt / ss_cold / ff_hot)
+     - 11.8 / 13.4 / 13.7 uV rms, spread 10.3 / 12.8 / 12.8 uV (tt / ss_cold / ff_hot; convert bench on
+       commit 1a2c014)
      - model, extracted
-     - spread not met, pending
+     - met
    * - slope of each node's capacitance, 0.3 to 0.7 V (project rows)
      - within 5 fF/V
      - -3.21 to +3.17 fF/V on the mended copy, -30.2 to -36.1 fF/V on the netlist as extracted
@@ -396,19 +397,18 @@ power-down synchroniser always on.
 
 SNDR meets 78 dB at every point but misses the 81 dB stretch target by 0.14 to 1.74 dB. Without the noise
 estimates the model gives 80.87 to 83.16 dB, so the in-band kT/C noise (4.49 to 5.64 uV) and the buffer's
-noise (3.1 to 3.3 uV) set most of the gap. The frame averages of the model lie 75 to 107 uV rms off the
-transistors', which the spread row does not admit, because the model's settling area inside the hold is read
-from only five holds (Design notes, Frame averages of VOUT). signoff/pending lists what is not met or not
-built.
+noise (3.1 to 3.3 uV) set most of the gap. signoff/pending lists what is not met or not built.
 
 Model
 -----
 
 The Python model in model/ converts word sequences through the core's charge balance, with the C1/C2 ratio
 error, the charge step of each switch at both references, the charge residue, the nodes' C(V), the C1 to C2
-coupling, the share and hold switches' closing shifts, the hold memory, the hold step and glitch, CH's
-move through its extracted couplings while the next word converts, and the buffer's static transfer and
-settling. Every step table holds five levels or more from 0.3 to 0.7 V and is fitted by least squares with
+coupling, the share and hold switches' closing shifts, the hold memory, the hold step, CH's move through
+its extracted couplings while the next word converts, and the buffer's static transfer and settling. The
+buffer's settling area over each frame comes from a deck of the buffer alone whose frames step its input
+between every pair of levels 0.05 V apart, at most 0.3 V, because a large step slews; the time at which CH
+makes the hold's step, which follows both levels, comes from the step deck. Every step table holds five levels or more from 0.3 to 0.7 V and is fitted by least squares with
 a quadratic, and the model prints what each fit leaves. It gives the held value at the end of each frame and
 the frame average of VOUT, which is what the audio band sees. Its sign selector is a bit-exact copy of the
 logic, and the logic's testbench compares every frame with vectors that model/vectors.py writes. kT/C noise

@@ -695,7 +695,12 @@ step 0.30 to 0.61 ns after the hold edge (five holds of the step deck, all three
 low levels, where the buffer deck's input ramp steps at 0.5 ns. The step deck now times each hold's step on
 CH and the model fits that time as a plane in the levels before and after it (residual at most 0.06 ns),
 moving each frame's average by the difference. Rerun outside signoff on the same folders, the spread was
-10.3, 12.8 and 12.8 uV.
+10.3, 12.8 and 12.8 uV. `signoff sim signoff/hulda.toml convert --corner tt,ss_cold,ff_hot` on commit 1a2c014
+gave the same: frame averages 11.8, 13.4 and 13.7 uV rms off the transistors', a spread of 10.3, 12.8 and 12.8
+uV, and held values unchanged at 6.5, 6.2 and 9.9 uV. The buffer deck took 59 to 60 s of a model point under
+the load of four other runs (`signoff sim signoff/hulda.toml model --corner tt`, sndr 80.45 and 79.63 dB at -10
+and 70 C as before). This was the third attempt at the spread row, after the step deck's largest step and its
+five holds.
 
 Share switch counted twice in the hold
 --------------------------------------

@@ -328,7 +328,9 @@ power-down run. The cases X1 to X9 came from that reading.
      - coupling bench, row ch_coupling (at most 0.5 fF); convert rows agreement_frame and
        agreement_frame_spread (at most 20 uV).
        The extracted core gives 0.38 fF to the hold gate and 0.07 fF to each node (make check of commit
-       adf6dcb). The frame-average spread stands in signoff/pending.
+       adf6dcb). The model takes each frame's settling area from a deck of the buffer alone over every
+       pair of levels 0.05 V apart and times CH's hold step from the step deck; the spread was 10.3, 12.8
+       and 12.8 uV at tt, ss_cold and ff_hot (convert bench, commit 1a2c014).
    * - X5
      - With PD high, CLK stopped and the logic's requests left high, the phase generator's header rail
        decays, request-powered gates turn on and latch devices fight the power-down clear: 97 uA after

@@ -47,7 +47,7 @@ circuit and model with 45 minutes.
 | NTF peak gain | at most 1.5 | 1.462 | model | met |
 | harmonic suppression by the shaping loop | at least 20 dB | 22.38 to 34.76 dB | model | met |
 | model against transistors, held outputs of the eight judged words | at most 150 uV rms | 6.5 uV at tt, 6.2 uV at ss_cold, 9.9 uV at ff_hot | model, extracted | met |
-| model against transistors, frame averages of VOUT (project rows) | 150 uV rms, 20 uV spread | 95.1 / 107.2 / 75.3 uV rms, spread 95.1 / 105.1 / 75.2 uV (tt / ss_cold / ff_hot) | model, extracted | spread not met, pending |
+| model against transistors, frame averages of VOUT (project rows) | 150 uV rms, 20 uV spread | 11.8 / 13.4 / 13.7 uV rms, spread 10.3 / 12.8 / 12.8 uV (tt / ss_cold / ff_hot; convert bench on commit 1a2c014) | model, extracted | met |
 | slope of each node's capacitance, 0.3 to 0.7 V (project rows) | within 5 fF/V | -3.21 to +3.17 fF/V on the mended copy, -30.2 to -36.1 fF/V on the netlist as extracted | extracted | mended met, as extracted pending (tool) |
 | largest extracted coupling of CH to another net (project row) | at most 0.5 fF | 0.38 fF, to the hold gate | extracted | met |
 | held-output error after the fit, eight judged words | at most 1 LSB | 0.084 LSB at tt, 0.076 LSB at ss_cold, 0.125 LSB at ff_hot | extracted | met |
