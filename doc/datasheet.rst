@@ -216,9 +216,10 @@ The core is drawn and every bench simulates its extracted netlist (capacitance o
 schematic, with junction areas and estimated wire loads. The model takes its parameters from its own block
 decks at the same corner and temperature, with the nodes' C(V) read on the mended copy of the extracted
 netlist (see Layout), and the logic's figures come from its routed layout. The figures come from one
-`.ci/run` (make check) on a clean clone of commit adf6dcb, where signoff/core.toml ended SIGNOFF PASS. Four
-of the model's six points ran out of the model bench's 15 minutes in that run, and their figures come from
-`signoff sim signoff/hulda.toml model` on commit f4b4f07, the same circuit and model with 45 minutes.
+`.ci/run` (make check) on a clean clone of commit 5382b30, where signoff/core.toml ended SIGNOFF PASS and
+signoff/hulda.toml SIGNOFF OPEN on the rows of signoff/pending alone. Its circuit is that of commit adf6dcb,
+whose make check gave the same circuit figures. The model's buffer deck was later made to run 5.5 ns past its
+last frame (see README, Results).
 
 .. list-table::
    :header-rows: 1

@@ -20,8 +20,14 @@ EDGE = 1e-9
 FRAME_STEP_TIME = EDGE / 2
 # the frame's last value is read where the convert bench reads a held output
 READ_LEAD = 2e-9
-# a buffer that follows its input settles a frame within this of the level's static output
+# a buffer that follows its input spans the levels' span within this
 FOLLOW_BOUND = 0.02
+# Frames to one level end alike and the lead ends where they do, within this: the tail left after a frame
+# moves a frame's average by a tenth of it at most. Every model point of make check of commit 5382b30
+# ended them within 0.01 uV.
+SETTLED_BOUND = 10e-6
+# the run goes on this long after the last frame, so that every frame's window lies inside it
+STOP_MARGIN = 5e-9
 
 
 def pairs(levels=LEVELS, most=MOST_STEP):
@@ -55,8 +61,8 @@ def source_points(walk, levels=LEVELS):
 def deck_words(walk, levels=LEVELS):
     """The deck's $FRAMES and $STOP."""
     lines = "".join(f"\n+ {time * 1e9:.3f}n {level:.4f}" for time, level in source_points(walk, levels))
-    stop = LEAD + (len(walk) - 1) * FRAME
-    return {"$FRAMES": lines + "\n+ ", "$STOP": f"{stop * 1e9:.0f}n"}
+    stop = LEAD + (len(walk) - 1) * FRAME + STOP_MARGIN
+    return {"$FRAMES": lines + "\n+ ", "$STOP": f"{np.ceil(stop * 1e9):.0f}n"}
 
 
 def integral(time, value, start, end):
@@ -69,7 +75,7 @@ def integral(time, value, start, end):
 def frame_areas(time, vout, vin, walk, levels=LEVELS):
     """[[start level, step, area], ...] sorted by level and step, the area being that of VOUT less
     its value at the read over the frame."""
-    if len(time) < 2 or time[-1] < LEAD + (len(walk) - 1) * FRAME - READ_LEAD:
+    if len(time) < 2 or time[-1] < LEAD + (len(walk) - 1) * FRAME:
         raise MeasurementError("the buffer steps deck stops before its last frame")
     ends = {}
     rows = []
@@ -84,10 +90,14 @@ def frame_areas(time, vout, vin, walk, levels=LEVELS):
         rows.append([float(levels[first]), round(float(levels[second] - levels[first]), 6), area])
         start += FRAME
 
-    # each level's frames must end alike, and the output must follow the input's span
+    # each level's frames must end alike, the lead where they do, and the output must follow the input's span
     for index, reads in ends.items():
-        if np.ptp(reads) > FOLLOW_BOUND:
-            raise MeasurementError(f"frames to {levels[index]} V end {np.ptp(reads) * 1e3:.1f} mV apart")
+        if np.ptp(reads) > SETTLED_BOUND:
+            raise MeasurementError(f"frames to {levels[index]} V end {np.ptp(reads) * 1e6:.1f} uV apart, not settled")
+    lead = float(np.interp(LEAD - READ_LEAD, time, vout))
+    if abs(lead - np.mean(ends[walk[0]])) > SETTLED_BOUND:
+        raise MeasurementError(f"the lead ends {(lead - np.mean(ends[walk[0]])) * 1e6:+.1f} uV from where the frames "
+                               f"to {levels[walk[0]]} V end, not settled")
     outputs = [np.mean(ends[index]) for index in sorted(ends)]
     if not np.all(np.diff(outputs) > 0) or abs((outputs[-1] - outputs[0]) - (levels[-1] - levels[0])) > FOLLOW_BOUND:
         raise MeasurementError("the buffer's output does not follow its input over the levels")

@@ -130,11 +130,18 @@ def as_extracted(raw):
 def model_outputs(folder, codes, process):
     """The model's conversion of the captured words, with its parameters from this corner."""
     from model.conversion import outputs
+    from model.parameters import ParameterError
 
     params = folder / "model_params.json"
     if process.wait() != 0 or not params.is_file():
         raise MeasurementError("the model's block decks failed, see model_params.log")
-    return outputs(codes, as_extracted(read_params(params)), START_V)
+    raw = read_params(params)
+    if "refused" in raw:
+        raise MeasurementError(f"the model's block decks refused the core: {raw['refused']}")
+    try:
+        return outputs(codes, as_extracted(raw), START_V)
+    except ParameterError as error:
+        raise MeasurementError(f"the model's parameter file: {error}") from error
 
 
 def differences(transistor, model):

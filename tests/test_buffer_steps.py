@@ -9,9 +9,9 @@ OFFSET = -1e-3
 
 
 def waves(walk, tau=TAU, step=0.5e-9):
-    """The deck's input and a first-order buffer's output on it."""
+    """The deck's input and a first-order buffer's output on it, to the deck's stop."""
     points = np.array(source_points(walk))
-    time = np.arange(0, points[-1, 0], step)
+    time = np.arange(0, float(deck_words(walk)["$STOP"].rstrip("n")) * 1e-9, step)
     vin = np.interp(time, points[:, 0], points[:, 1])
     vout = np.empty_like(vin)
     vout[0] = vin[0] + OFFSET
@@ -33,7 +33,8 @@ def test_chain_takes_every_pair_once():
 def test_deck_words_stop_after_the_last_frame():
     walk = pairs()
     words = deck_words(walk)
-    assert words["$STOP"] == f"{(LEAD + 66 * FRAME) * 1e9:.0f}n"
+    stop = float(words["$STOP"].rstrip("n")) * 1e-9
+    assert LEAD + 66 * FRAME < stop < LEAD + 66 * FRAME + 10e-9
     assert words["$FRAMES"].count("\n+ ") == len(source_points(walk)) + 1
 
 
@@ -76,3 +77,28 @@ def test_short_run_fails():
     keep = time < LEAD + 30 * FRAME
     with pytest.raises(MeasurementError, match="stops before"):
         frame_areas(time[keep], vout[keep], vin[keep], walk)
+
+
+def test_lead_that_has_not_settled_fails():
+    # a buffer still starting up at the first frame: 1 mV short at the end of the lead
+    walk = pairs()
+    time, vout, vin = waves(walk)
+    late = vout - 1e-3 * np.clip(1 - time / (LEAD + 20e-9), 0, 1)
+    with pytest.raises(MeasurementError, match="lead ends"):
+        frame_areas(time, late, vin, walk)
+
+
+def test_frames_that_end_apart_fail():
+    # a slow tail of 50 uV left at the read after every rise
+    walk = pairs()
+    time, vout, vin = waves(walk)
+    rows = frame_areas(time, vout, vin, walk)
+    assert len(rows) == 66
+    tail = np.zeros_like(time)
+    start = LEAD
+    for first, second in zip(walk, walk[1:]):
+        inside = (time >= start) & (time < start + FRAME)
+        tail[inside] = -50e-6 if LEVELS[second] > LEVELS[first] else 0.0
+        start += FRAME
+    with pytest.raises(MeasurementError, match="not settled"):
+        frame_areas(time, vout + tail, vin, walk)

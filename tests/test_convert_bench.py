@@ -112,3 +112,18 @@ def test_as_extracted_fails_without_its_capacitances():
         convert_bench.as_extracted({"c1_f": 16e-12})
     with pytest.raises(MeasurementError):
         convert_bench.as_extracted({"as_extracted": {"c1_f": 16e-12}})
+
+
+class Finished:
+    def wait(self):
+        return 0
+
+
+def test_refused_core_stops_the_comparison(tmp_path):
+    from measure.convert_bench import model_outputs
+
+    refused = {"view": "extracted", "corner": "tt", "temp_c": 25.0, "c1_f": 16e-12, "c2_f": 16e-12, "ch_f": 3.1e-12,
+               "refused": "ch is 3.10 pF at 0.5 V, not the drawn 16 pF; the step deck was not run"}
+    (tmp_path / "model_params.json").write_text(json.dumps(refused))
+    with pytest.raises(MeasurementError, match="refused the core"):
+        model_outputs(tmp_path, [2048] * 10, Finished())

@@ -33,11 +33,12 @@ The core is drawn and every bench simulates its extracted netlist (capacitance o
 schematic, with junction areas and estimated wire loads. The model figures come from the Python model, whose
 parameters are measured by its own block decks at the same corner and temperature, with the nodes' C(V) read
 on a copy of the extracted netlist whose lumped and zero-area junctions are mended. The logic's figures come
-from its routed layout. The figures come from one `.ci/run` (`make check`) on a clean clone of commit adf6dcb
-with an empty HOME. Its signoff/hulda.toml rows took 60 minutes on eight cores, and the run was still in its
-planted faults 80 minutes after its start when these figures were taken; signoff/core.toml ended SIGNOFF PASS. Four of the model's six points ran out of the model bench's
-15 minutes in that run and were taken from `signoff sim signoff/hulda.toml model` on commit f4b4f07, the same
-circuit and model with 45 minutes.
+from its routed layout. The figures come from one `.ci/run` (`make check`) on a clean clone of commit 5382b30
+with an empty HOME: 59 minutes of wall time and 388 CPU minutes on eight cores, of which its signoff/hulda.toml
+rows took 53 minutes (3154 s); signoff/core.toml ended SIGNOFF PASS and signoff/hulda.toml SIGNOFF OPEN, open
+only on the rows in signoff/pending. The circuit is that of commit adf6dcb, whose make check gave the same
+circuit figures. After that run the buffer deck of the model was made to run 5.5 ns past its last frame,
+whose window had ended 0.5 ns after the run; the last frame's VOUT had settled within 0.01 uV by then.
 
 | Figure | Limit | Result | View | Status |
 |---|---|---|---|---|
@@ -47,7 +48,7 @@ circuit and model with 45 minutes.
 | NTF peak gain | at most 1.5 | 1.462 | model | met |
 | harmonic suppression by the shaping loop | at least 20 dB | 22.38 to 34.76 dB | model | met |
 | model against transistors, held outputs of the eight judged words | at most 150 uV rms | 6.5 uV at tt, 6.2 uV at ss_cold, 9.9 uV at ff_hot | model, extracted | met |
-| model against transistors, frame averages of VOUT (project rows) | 150 uV rms, 20 uV spread | 11.8 / 13.4 / 13.7 uV rms, spread 10.3 / 12.8 / 12.8 uV (tt / ss_cold / ff_hot; convert bench on commit 1a2c014) | model, extracted | met |
+| model against transistors, frame averages of VOUT (project rows) | 150 uV rms, 20 uV spread | 11.8 / 13.4 / 13.7 uV rms, spread 10.3 / 12.8 / 12.8 uV (tt / ss_cold / ff_hot; convert bench on commit 1a2c014 and in make check of 5382b30) | model, extracted | met |
 | slope of each node's capacitance, 0.3 to 0.7 V (project rows) | within 5 fF/V | -3.21 to +3.17 fF/V on the mended copy, -30.2 to -36.1 fF/V on the netlist as extracted | extracted | mended met, as extracted pending (tool) |
 | largest extracted coupling of CH to another net (project row) | at most 0.5 fF | 0.38 fF, to the hold gate | extracted | met |
 | held-output error after the fit, eight judged words | at most 1 LSB | 0.084 LSB at tt, 0.076 LSB at ss_cold, 0.125 LSB at ff_hot | extracted | met |
