@@ -33,8 +33,9 @@ cwn1 n1 vss 4f ; driver gate route past the pair
 
 * driver gate start-up
 * after a release n1 is tied to a diode replica of the driver until x has charged, so the driver
-* already sinks about its operating current when the output source turns on, and vout can't run
-* past ch open-loop. the replica's own supply is cut once x is high
+* already sinks about its operating current when the output source turns on. while n1 is tied, vout
+* rests at a level that the replica and the load set, so from a lower ch it first rises past ch and
+* then returns to it. the replica's own supply is cut once x is high
 xmpx x ibias avdd avdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.25 uA, x crosses the inverter about 0.6 us after the bias flows
 xcx x vss cap_cmim w=18u l=18u ; 0.5 pF, with xmpx holds the replica about 0.8 us after the release at ss_cold
 xmnx x pd vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; empties x in power-down

@@ -177,7 +177,9 @@ Blocks
        mirror is 32u/16u, the tail 20 uA and the class-A output source 140 uA, with a 3.75 pF Miller
        capacitor and an 11.7 kohm nulling resistor. For about 0.8 us after a PD release the driver gate is
        tied to a diode replica of the driver fed by a quarter of the output source, so VOUT rises under the
-       first stage's control and never runs past CH.
+       first stage's control. While the gate is tied, VOUT rests at a level that the replica and the load
+       set, so from a lower CH, near VREFN or after a power-up with PD held, VOUT first rises past CH and
+       then returns to it.
    * - hulda_ctrl
      - DVDD
      - SystemVerilog sequencer, word register, sign selector and power-down sequencing, with gated clocks
@@ -301,7 +303,7 @@ signoff/hulda.toml SIGNOFF OPEN on the rows of signoff/pending alone.
      - met
    * - wake-up to 100 uV of the final held output
      - at most 10 us
-     - 2.43 us at tt, 2.43 us at ss_cold, 2.10 us at ff_hot
+     - 2.43 us at tt, 2.43 us at ss_cold, 2.10 us at ff_hot, from code 4095 before a 2 us power-down
      - extracted
      - met
    * - output peak after the PD release (project row)

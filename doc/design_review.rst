@@ -269,7 +269,7 @@ reading and N1 to N5 from a second reading of the changed plan.
 The drawn core, the model and the flow were then read again as a whole, on copies of the tree: a trial of
 the nodes' C(V) on the schematic core through the model, decks and words that the project never used, the
 configurations, tests and flow reports, and whole-circuit slices with a long wake run and a stopped-clock
-power-down run. The cases X1 to X9 came from that reading.
+power-down run. The cases X1 to X9 came from that reading, and X10 from a later whole-circuit run.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +387,8 @@ power-down run. The cases X1 to X9 came from that reading.
      - The datasheet records the choice and its reason. The share gate now has its PMOS half, kept off
        as the C(V)-cancelling junction.
      - datasheet, Blocks.
+   * - X10
+     - The datasheet said VOUT never runs past CH after a PD release; the wake-up row named no start.
+     - moderate
+     - The buffer row says VOUT first rises past a lower CH; wake-up rows name their start.
+     - datasheet and README.

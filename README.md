@@ -52,7 +52,7 @@ on the rows in signoff/pending. Its run time is in Runs outside CI, Run times of
 | offset at mid-scale, untrimmed | reported | -6.02 mV at tt, -4.26 mV at ss_cold, -8.15 mV at ff_hot | extracted | reported |
 | gain error, untrimmed | reported | +0.275% at tt, +0.223% at ss_cold, +0.318% at ff_hot | extracted | reported |
 | active power at tt, 768 kS/s, with the routed logic | at most 800 uW | 747.6 uW (669.5 uW analog and phase generator, 78.1 uW logic) | extracted, routed | met |
-| wake-up to 100 uV of the final held output | at most 10 us | 2.43 us at tt, 2.43 us at ss_cold, 2.10 us at ff_hot | extracted | met |
+| wake-up to 100 uV of the final held output | at most 10 us | 2.43 us at tt, 2.43 us at ss_cold, 2.10 us at ff_hot, from code 4095 before a 2 us power-down | extracted | met |
 | output peak after the PD release (project row) | at most VREFP + 50 mV | 0.693 V at tt, 0.691 V at ss_cold, 0.695 V at ff_hot | extracted | met |
 | power-down current, both supplies | at most 200 nA | 38.8 nA at tt, 26.1 nA at ss_cold, 83.5 nA at ff_hot | extracted | met |
 | power-down current for 5.2 ms with CLK stopped and every request high (project row) | at most 200 nA | 17.8 nA at tt, 3.9 nA at ss_cold, 85.7 nA at ff_hot | extracted | met |
