@@ -368,7 +368,7 @@ power-down run. The cases X1 to X9 came from that reading, and X10 from a later 
        the nodes deck, about 5 s a point. The ratio deck's second pass starts 200 ns earlier, which saves
        7% of a sample. The model's step deck, 12 to 21 minutes a point, is not cheaper yet.
      - make check's time (Runs outside CI, Run times of make check); review-W2 in signoff/pending, because
-       make check still takes more than 60 minutes and more than 300 CPU minutes.
+       make check still takes more than about 120 CPU minutes (163 in the clean run of commit 8e11df5).
    * - X8
      - The flow report multiplies watts by 1e9 and calls it nA: the logic leaks 218 nW, 182 nA at 1.2 V.
      - moderate

@@ -329,3 +329,13 @@ pending list, ran with nothing beside it: 64.7 minutes and 387 CPU minutes, the 
 planted faults 92 s, with every figure of its report.json equal to those of 9aa7193. Its spans were 38.5,
 39.2 and 33.0 minutes for convert at tt, ss_cold and ff_hot, 25.1, 25.5 and 24.1 minutes for wake, and
 15.6 to 17.3 minutes for each model point.
+
+A third `.ci/run`, on a clean clone of commit 8e11df5, which differs from 7e7090b only in documents, the
+pending list and a comment of the buffer netlist, ran with nothing beside it in the same environment: 29.9
+minutes and 163 CPU minutes, the spec check 1242 s and the planted faults 59 s. The tests, `make flow` and
+signoff/core.toml took the first 8.1 minutes. Its spans were 15.8, 15.8 and 14.3 minutes for convert at tt,
+ss_cold and ff_hot, 10.3, 10.3 and 10.0 minutes for wake, and 6.4 to 6.8 minutes for each model point. Its
+per-corner values of SNDR, model agreement, held error, offset, gain error, active power, wake-up, output
+peak, both power-down currents, buffer phase margin and the flow and logic rows were compared with the
+README's results table from 9aa7193 and are the same, so the shorter times point to the host rather than to
+less work.

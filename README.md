@@ -118,8 +118,9 @@ yet, which `make check` prints.
 The test command is `make check`. It needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with ORFS in $FLOW_HOME, Magic, Netgen, KLayout's Python
 module ($PYTHON_EXE, or the klayout package from PyPI), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy,
 scipy and pytest, and signoff. `.ci/run` installs the Python packages and runs it.
-A whole `make check` takes about an hour on eight cores, twice the 30-minute aim, and more than 300 CPU
-minutes (signoff/pending, review-W2). The longest runs are the convert bench (its transient and the model's
+A whole `make check` took 29.9 minutes and 163 CPU minutes on eight cores in the clean run of commit 8e11df5,
+and 64.7 minutes and 387 CPU minutes in that of commit 7e7090b, over the aim of about 120 CPU minutes
+(signoff/pending, review-W2). The longest runs are the convert bench (its transient and the model's
 block decks beside it), the wake bench and the model bench at its six points.
 
 ## Layout of the tree
